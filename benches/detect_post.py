@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Detect bench figures from detect.txt."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from pirquench.measure import (MeasureError, load_wrdata, log_slope, on_phases,  # noqa: E402
+                               peak_in_phases, period_means, rising_edges)
+
+# Carrier schedule of benches/detect.sp
+PERIOD = 100e-9
+OFF_START, LOW_START, HIGH_START = 0.57e-6, 1.17e-6, 1.77e-6
+PERIODS = 6
+LOW_DBM, HIGH_DBM = -60.0, -40.0
+FIRST_QUENCH = (0.2e-6, 0.32e-6)
+
+RAW = "v(xdut.xanalog.det_raw)"
+STAGE1 = "v(xdut.xanalog.out1p)-v(xdut.xanalog.out1n)"
+STAGE2 = "v(xdut.xanalog.out2p)-v(xdut.xanalog.out2n)"
+GATE = "v(xdut.q1)"
+
+
+def figures(path, vdd):
+    wave = load_wrdata(path, [RAW, STAGE1, STAGE2, GATE])
+    time = wave["time"]
+
+    # check the schedule against the first quench
+    edges = rising_edges(time, wave[GATE], vdd / 2)
+    if len(edges) == 0 or not FIRST_QUENCH[0] <= edges[0] <= FIRST_QUENCH[1]:
+        raise MeasureError("first quench outside the bench schedule")
+
+    # average det_raw over whole periods of each section
+    levels = [float(period_means(time, wave[RAW], start, PERIOD, PERIODS).mean())
+              for start in (OFF_START, LOW_START, HIGH_START)]
+
+    # peak of each stage in every -60 dBm on-phase
+    phases = on_phases(time, wave[GATE], vdd / 2, LOW_START, HIGH_START)
+    swing1 = peak_in_phases(time, wave[STAGE1], phases).min()
+    swing2 = peak_in_phases(time, wave[STAGE2], phases).min()
+
+    return {
+        "level_off_v": levels[0],
+        "level_60_v": levels[1],
+        "level_40_v": levels[2],
+        "contrast_mv": 1e3 * (levels[1] - levels[0]),
+        "slope_mv_db": 1e3 * log_slope(levels[1], levels[2], LOW_DBM, HIGH_DBM),
+        "swing1_mv": 1e3 * swing1,
+        "swing2_mv": 1e3 * swing2,
+        "swing_mv": 1e3 * min(swing1, swing2),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        result = figures(os.path.join(folder, "detect.txt"), vdd)
+    except (KeyError, ValueError) as error:
+        print(f"detect_post: {error}", file=sys.stderr)
+        return 1
+    print("detect: schematic, device noise absent in transient, input noise source only")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

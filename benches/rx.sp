@@ -1,0 +1,22 @@
+* pirquench rx bench
+.include $ROOT/benches/radio.spi
+
+* carrier from the start
+.param pin=-50
+.param emf={2*sqrt(100*pwr(10, (pin-30)/10))}
+.param tstop={5n + quench_periods*100n}
+brf carrier 0 v={emf*sin(2*3.14159265358979*2.44e9*time)}
+rsource carrier rf_in 50
+
+.save v(det_out) v(xdut.xanalog.det_raw) v(xdut.xanalog.out1p) v(xdut.xanalog.out1n) v(xdut.xanalog.out2p) v(xdut.xanalog.out2n) v(xdut.q1) i(vdd)
+.tran 20p {tstop} 0 20p
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata rx.txt v(det_out) v(xdut.xanalog.det_raw) v(xdut.xanalog.out1p)-v(xdut.xanalog.out1n) v(xdut.xanalog.out2p)-v(xdut.xanalog.out2n) v(xdut.q1) i(vdd)
+echo "rx: waveforms written"
+.endc
+.end

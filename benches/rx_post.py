@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Rx bench figures from rx.txt."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from pirquench.measure import (MeasureError, final_value, load_wrdata, period_means,  # noqa: E402
+                               rising_edges, settling_time)
+
+PERIOD = 100e-9
+ENABLE = 5e-9
+POWER_PERIODS = 10
+
+OUT = "v(det_out)"
+GATE = "v(xdut.q1)"
+SUPPLY = "i(vdd)"
+
+
+def figures(path, vdd):
+    wave = load_wrdata(path, [OUT, GATE, SUPPLY])
+    time = wave["time"]
+
+    # quench grid from the first q1 edge
+    edges = rising_edges(time, wave[GATE], vdd / 2)
+    if len(edges) < POWER_PERIODS + 1:
+        raise MeasureError(f"only {len(edges)} quench periods in the run")
+    first = edges[0]
+    before = int((first - ENABLE) // PERIOD)
+    start = first - before * PERIOD
+    count = int((time[-1] - start) // PERIOD)
+
+    # settle against the rise over the level before the first quench
+    means = period_means(time, wave[OUT], start, PERIOD, count)
+    centres = start + (np.arange(count) + 0.5) * PERIOD
+    reference = means[before - 1] if before >= 1 else means[0]
+    final = final_value(means[before:])
+    settled = settling_time(means, centres, final, reference)
+
+    # supply power over the last whole periods
+    power_start = start + (count - POWER_PERIODS) * PERIOD
+    current = -period_means(time, wave[SUPPLY], power_start, PERIOD, POWER_PERIODS).mean()
+
+    return {
+        "first_quench_us": 1e6 * (first - ENABLE),
+        "det_rise_mv": 1e3 * (final - reference),
+        "det_final_v": final,
+        "wakeup_us": 1e6 * (settled - ENABLE),
+        "idd_ma": 1e3 * current,
+        "power_mw": 1e3 * current * vdd,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        result = figures(os.path.join(folder, "rx.txt"), vdd)
+    except (KeyError, ValueError) as error:
+        print(f"rx_post: {error}", file=sys.stderr)
+        return 1
+    print("rx: schematic, no input noise")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

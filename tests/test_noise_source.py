@@ -1,0 +1,93 @@
+"""Input noise source sizing."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pirquench import noise_source
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_known_sigma_at_carrier():
+    # Expect 76.71 uV for 1 nV/rtHz, since sinc(pi 2.44 GHz 0.2 ns) is 0.65181
+    sigma = noise_source.trrandom_sigma(1e-9, 0.2e-9, 2.44e9)
+    print(f"sigma for 1 nV/rtHz: {sigma * 1e6:.3f} uV")
+    assert sigma == pytest.approx(76.709e-6, rel=1e-4)
+
+
+def test_low_frequency_limit_is_one_sided():
+    sigma = noise_source.trrandom_sigma(1e-9, 0.2e-9, 1e3)
+    assert sigma == pytest.approx(1e-9 / math.sqrt(2 * 0.2e-9), rel=1e-6)
+
+
+def test_shorter_step_needs_less_correction():
+    long_step = noise_source.trrandom_sigma(1e-9, 0.2e-9) * math.sqrt(0.2e-9)
+    short_step = noise_source.trrandom_sigma(1e-9, 0.1e-9) * math.sqrt(0.1e-9)
+    assert short_step < long_step
+    assert long_step / short_step == pytest.approx(0.90470 / 0.65181, rel=1e-3)
+
+
+def test_held_steps_meet_the_density():
+    # Build held Gaussian steps and estimate their density at the carrier
+    step = 0.2e-9
+    oversample = 16
+    density = 3e-9
+    sigma = noise_source.trrandom_sigma(density, step)
+    rng = np.random.default_rng(7)
+    segment = 4096
+    segments = 64
+    dt = step / oversample
+    freqs = np.fft.rfftfreq(segment, dt)
+    band = np.abs(freqs - 2.44e9) < 0.15e9
+    window = np.hanning(segment)
+    power = np.zeros(band.sum())
+    for _ in range(segments):
+        steps = rng.normal(0, sigma, segment // oversample + 1)
+        wave = np.repeat(steps, oversample)[:segment]
+        spectrum = np.fft.rfft(wave * window)
+        power += 2 * dt * np.abs(spectrum[band]) ** 2 / np.sum(window**2)
+    measured = math.sqrt(power.mean() / segments)
+    print(f"held steps give {measured * 1e9:.3f} nV/rtHz against {density * 1e9:.3f}")
+    assert measured == pytest.approx(density, rel=0.06)
+
+
+@pytest.mark.parametrize("density, step, freq", [
+    (0.0, 0.2e-9, 2.44e9),
+    (-1e-9, 0.2e-9, 2.44e9),
+    (float("nan"), 0.2e-9, 2.44e9),
+    (1e-9, 0.0, 2.44e9),
+    (1e-9, 0.25e-9, 2.44e9),
+    (1e-9, 0.2e-9, float("inf")),
+])
+def test_bad_inputs_raise(density, step, freq):
+    with pytest.raises(ValueError):
+        noise_source.trrandom_sigma(density, step, freq)
+
+
+def test_spec_line():
+    assert noise_source.trrandom_spec(214.38e-6) == "trrandom(2 0.2n 0 214.4u 0)"
+
+
+def test_reads_the_last_value():
+    text = "vn_in_nv = 1.5\nvn_in_nv = 2.79473\n"
+    assert noise_source.read_figure(text) == pytest.approx(2.79473)
+    text = "vn_in_nv = 2.79473\nvn_in_nv = 1.5\n"
+    assert noise_source.read_figure(text) == pytest.approx(1.5)
+    assert noise_source.read_figure("vn_in_nv = 6.52143E-06") == pytest.approx(6.52143e-6)
+
+
+def test_case_log_gives_sigma(capsys):
+    assert noise_source.main([str(CASES / "inject_noise_tt.log")]) == 0
+    out = capsys.readouterr().out
+    assert "trrandom_sigma_uv = 214.4" in out
+    assert "trrandom(2 0.2n 0 214.4u 0)" in out
+
+
+@pytest.mark.parametrize("name", ["inject_noise_garbled.log", "inject_noise_missing.log", "no_such.log"])
+def test_bad_logs_fail(name):
+    assert noise_source.main([str(CASES / name)]) == 1
+    with pytest.raises((ValueError, OSError)):
+        noise_source.read_figure((CASES / name).read_text())
