@@ -13,7 +13,13 @@ include mk/sequencer.mk
 
 all: build
 
-build: synth cosim
+# Install the pinned Python packages once
+build/.requirements: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@touch $@
+
+build: build/.requirements synth cosim
 
 # Check the user's corner and input power before anything runs
 check-corner:
@@ -38,7 +44,7 @@ blocks: check-corner build
 	signoff sim $(CONFIG) tank core growth detector inject inject_noise --corner $(CORNER) \
 	  --out build/blocks/$(CORNER)
 
-unit:
+unit: build/.requirements
 	$(PYTHON) -m pytest -q tests
 
 test: build unit sequencer-test

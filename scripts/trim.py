@@ -55,7 +55,7 @@ def tank_codes(corner):
 
 
 def delay_table(corner):
-    run = simulate("delay", corner, os.path.join(WORK, f"delay_{corner}"))
+    run = simulate("delay", corner, os.path.join(WORK, f"delay_{corner}"), ["--samples", "0"])
     return read_delays(os.path.join(run, "delays.csv"))
 
 

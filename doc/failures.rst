@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. Figures are from the
+schematic at tt_1v80_25 unless a corner is named.
+
+Stage pair below critical gm
+----------------------------
+The first pair (nfet_01v8_lvt, 4 um, 0.15 um) gave 1.9 mS at 0.55 mA, below the
+2.2 mS that the tank loss needs, so the stage decayed with its tail fully on.
+The common source sits about 0.74 V above vss, and the body effect raised the
+device threshold to 0.63 V. The pair was widened to 9 um (stage 1) and 12 um
+(stage 2), which gives 3.5 and 5 mS.
+
+Tank bank step too coarse
+-------------------------
+With 6 um unit capacitors the largest step between bank codes was 3.06 % of
+2.44 GHz, above the 2.5 % that the detuning budget allows. The unit capacitors
+were reduced to 5.2 um, which gives 2.09 %, and the fixed capacitor was
+re-centred so that code 3 lies near 2.44 GHz.
+
+Noise steps on clock breakpoints
+--------------------------------
+The detect bench stopped at 5 ns, and later at 40 ns and 100 ns, with
+"timestep too small" whenever the 0.2 ns steps of the trrandom input noise
+landed on a breakpoint of the enable or the quench clock. The noise step was
+moved off that grid (0.1937 ns with a 0.0113 ns offset), and its sigma is
+sized for that step.
+
+Icarus co-simulation in the whole receiver
+------------------------------------------
+With the sequencer in d_cosim, ngspice rejected analog time steps after the
+Icarus side had already advanced, and the Icarus shim reported "time reversal"
+as an error, which voids the run. The receiver benches now run the synthesised
+sequencer at transistor level inside the pirquench cell. The d_cosim harness
+is kept for the sequencer's own check bench (seqcheck), where it runs clean.
+
+Low contrast from a late stage 1
+--------------------------------
+The first whole-receiver run gave 9.6 mV of -60 dBm contrast, below the 10 mV
+row. Stage 1's tail ramp (20 ns) held its growth back until about 15 ns into
+the on-phase, so stage 2 saturated only in the last 6 to 10 ns and the
+detector saw little of its plateau. The ramp resistor was halved (10 ns).
+
+Delay line too slow at the slow corner
+--------------------------------------
+A first delay line that tripped at an inverter threshold reached 30.4 ns at
+code 15 at ss_1v62_m40, beyond the 25 ns that leaves stage 2 its 15 ns. The
+ramp now ends at an nfet comparator that trips near Vtn, so the ramp swing
+tracks vdd - Vtn and the MIM corner largely cancels (23.05 ns at ss).
+
+Input device current at the fast corner
+---------------------------------------
+The common-gate device at 0.15 um length drew 1.14 mA at ff_1v98_105 instead
+of 0.6 mA, because its current against the replica rose about 100 % per volt
+of drain voltage. It was lengthened to 0.25 um, and the replica got a source
+resistor that copies the choke's DC drop.
