@@ -2,7 +2,7 @@
 .include $ROOT/cells/pq_analog.spice
 .include $ROOT/trim/codes.spice
 
-* supplies and reference
+* feed the supplies and reference
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 iref vref ibias 10u
@@ -12,21 +12,21 @@ vsettle settle 0 0
 cslicer det_out 0 0.5p
 cslicer2 det_out2 0 0.5p
 
-* quench clock, q1 as in the receiver with run held high
+* form q1 as in the receiver, with run held high
 vclk clk_src 0 pulse({vdd} 0 20n 0.2n 0.2n 40n 100n)
 rclk clk_src clk_b 50
 xclk clk_b 0 0 vdd vdd clk_q sky130_fd_sc_hd__inv_2
 xq1 clk_q vdd 0 0 vdd vdd q1 sky130_fd_sc_hd__and2_1
 
-* stage 2 quenched from t_d to the end of q1
+* form q2 from t_d to the end of q1
 xq2 q1 q1d 0 0 vdd vdd q2 sky130_fd_sc_hd__and2_1
 
-* carrier at -60 dBm from 50 ohm, one source resistor for each receiver
+* drive a -60 dBm carrier from 50 ohm into each receiver
 brf carrier 0 v={2*sqrt(100*1e-9)*sin(2*3.14159265358979*2.44e9*time)}
 rsource carrier rf_in 50
 rsource2 carrier rf_in2 50
 
-* trim codes
+* set the trim codes
 vt1c0 t1c0 0 {vdd*(floor(tank1_code/1)-2*floor(tank1_code/2))}
 vt1c1 t1c1 0 {vdd*(floor(tank1_code/2)-2*floor(tank1_code/4))}
 vt1c2 t1c2 0 {vdd*(floor(tank1_code/4)-2*floor(tank1_code/8))}
@@ -38,11 +38,11 @@ vdc1 dc1 0 {vdd*(floor(delay_code/2)-2*floor(delay_code/4))}
 vdc2 dc2 0 {vdd*(floor(delay_code/4)-2*floor(delay_code/8))}
 vdc3 dc3 0 {vdd*(floor(delay_code/8)-2*floor(delay_code/16))}
 
-* receiver with both stages quenched
+* place the receiver with both stages quenched
 xana vdd 0 rf_in ibias bias_en q1 q2 q1d settle t1c0 t1c1 t1c2 t2c0 t2c1 t2c2
 + dc0 dc1 dc2 dc3 det_out pq_analog
 
-* second receiver in the same run with stage 2 held off
+* place a second receiver with stage 2 held off
 * Stage 2's tank is still present, so stage 1 sees the loss it reflects.
 xq1solo clk_q vdd 0 0 vdd vdd q1solo sky130_fd_sc_hd__and2_1
 vq2solo q2solo 0 0

@@ -34,9 +34,9 @@ Cwp outp vss 10f $ wire load
 Cwn outn vss 10f $ wire load
 
 * tuning bank
-Xb0 vdd vss outp outn c0 pq_bank_unit wc=5.2 wl=5.2 ws=8 nfs=2 $ under 2.5 % step
-Xb1 vdd vss outp outn c1 pq_bank_unit wc=5.2 wl=10.4 ws=16 nfs=4
-Xb2 vdd vss outp outn c2 pq_bank_unit wc=10.4 wl=10.4 ws=32 nfs=8
+Xb0 vdd vss outp outn c0 pq_bank_unit wc=5.4 wl=5.4 ws=8 nfs=2 $ about 2.7 % step near 2.44 GHz
+Xb1 vdd vss outp outn c1 pq_bank_unit wc=5.4 wl=12.4 ws=16 nfs=4 $ 2.3 units, evens the steps against the binary bend
+Xb2 vdd vss outp outn c2 pq_bank_unit wc=11.6 wl=11.6 ws=32 nfs=8 $ 4.6 units
 .ends pq_osc
 
 .subckt pq_bank_unit vdd vss outp outn on wc=6 wl=6 ws=8 nfs=2

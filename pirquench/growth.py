@@ -101,13 +101,13 @@ class Growth:
     def __init__(self, time, gate, value, vdd):
         self.rise, self.fall = last_phase(time, gate, vdd)
 
-        # find the starting level from the half cycles before q1 rises
+        # average the half cycles before q1 rises
         _, before = envelope(time, value, self.rise - LEAD, self.rise)
         self.start = float(before.mean())
         if not self.start > 0:
             raise MeasureError("stage has no starting level")
 
-        # envelope over the on-phase
+        # take the envelope over the on-phase
         self.times, self.env = envelope(time, value, self.rise, self.fall)
         self.final = float(self.env.max())
 
@@ -157,7 +157,7 @@ def growth_figures(path, vdd):
     wave = load_wrdata(path, [STAGE1, GATE, TRIM_TAIL] + [code_tail(code) for code in CODES])
     time = wave["time"]
 
-    # stage 1 growth
+    # fit stage 1's growth
     stage = Growth(time, wave[GATE], wave[STAGE1], vdd)
     figures = {
         "tau1_ns": 1e9 * stage.tau(),
@@ -165,7 +165,7 @@ def growth_figures(path, vdd):
         "final1_mv": 1e3 * stage.final,
     }
 
-    # level and gain at every code's delay
+    # read the level and gain at every code's delay
     gains = []
     for code in CODES:
         delay = tail_delay(time, wave[code_tail(code)], vdd, stage.rise, stage.fall)
@@ -174,7 +174,7 @@ def growth_figures(path, vdd):
         figures[f"env_code{code}_mv"] = 1e3 * stage.level(delay)
         figures[f"gain_code{code}_db"] = gains[-1]
 
-    # delay and gain at the trim code through the receiver's own line
+    # read the trim code through the receiver's own line
     delay = tail_delay(time, wave[TRIM_TAIL], vdd, stage.rise, stage.fall)
     figures["td_trim_ns"] = 1e9 * delay
     figures["gain_trim_db"] = stage.gain_db(delay)
@@ -182,12 +182,15 @@ def growth_figures(path, vdd):
     return figures, window_codes(gains)
 
 
-def coupled_figures(path, vdd):
-    """Figures of the coupled bench from its wrdata file."""
-    wave = load_wrdata(path, [STAGE1, STAGE2, SOLO1, GATE, GATE2, SOLO_GATE])
+def read_coupled(path):
+    return load_wrdata(path, [STAGE1, STAGE2, SOLO1, GATE, GATE2, SOLO_GATE])
+
+
+def coupled_figures(wave, vdd):
+    """Growth of both stages after t_d, from the coupled bench's waveforms."""
     time = wave["time"]
 
-    # both stages over the same on-phase
+    # follow both stages over the same on-phase
     first = Growth(time, wave[GATE], wave[STAGE1], vdd)
     second = Growth(time, wave[GATE], wave[STAGE2], vdd)
     delay = tail_delay(time, wave[GATE2], vdd, first.rise, first.fall)
@@ -195,23 +198,19 @@ def coupled_figures(path, vdd):
     level1 = first.level(delay)
     level2 = second.level(delay)
 
-    # growth after t_d
+    # fit the growth after t_d
     if not level1 < first.final / 2:
         raise MeasureError(f"stage 1 is past half its peak at t_d "
                            f"({1e3 * level1:.4g} of {1e3 * first.final:.4g} mV)")
     g1 = growth_rate(first.times, first.env, handover, level1, first.final / 2)
     g2 = growth_rate(second.times, second.env, handover, 3 * level2, second.final / 2)
 
-    # deepest stage-2 dip before it settles
+    # find the deepest stage-2 dip before it settles
     settled = first_reach(second.times, second.env, SETTLED * second.final, handover)
     span = (second.times >= handover) & (second.times <= settled)
     if not np.any(span):
         raise MeasureError("stage 2 is already settled at t_d")
     null_ratio = float(second.env[span].min()) / level2
-
-    # stage 1 alone against 400 mV
-    solo = Growth(time, wave[SOLO_GATE], wave[SOLO1], vdd)
-    reach = first_reach(solo.times, solo.env, 0.4, solo.rise) - solo.rise
 
     return {
         "td_ns": 1e9 * delay,
@@ -222,6 +221,14 @@ def coupled_figures(path, vdd):
         "null_ratio": null_ratio,
         "final1_mv": 1e3 * first.final,
         "final2_mv": 1e3 * second.final,
+    }
+
+
+def solo_figures(wave, vdd, level=0.4):
+    """Time from the q1 rise until stage 1, with stage 2 held off, reaches level."""
+    solo = Growth(wave["time"], wave[SOLO_GATE], wave[SOLO1], vdd)
+    reach = first_reach(solo.times, solo.env, level, solo.rise) - solo.rise
+    return {
         "solo1_final_mv": 1e3 * solo.final,
         "stage1_400mv_ns": 1e9 * reach,
     }

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from pirquench.growth import (CARRIER_HZ, CODES, Growth, coupled_figures, envelope, growth_figures,
-                              growth_rate, tail_delay, window_codes)
+                              growth_rate, read_coupled, solo_figures, tail_delay, window_codes)
 from pirquench.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -229,11 +229,13 @@ def coupled_wave(beat=None):
 def test_coupled_rates_without_null(tmp_path):
     print("coupled stages, g1 0.25/ns, g2 0.5/ns, no beat")
     path = write_wave(tmp_path / "coupled.txt", coupled_wave())
-    figures = coupled_figures(path, VDD)
+    wave = read_coupled(path)
+    figures = coupled_figures(wave, VDD)
     assert figures["td_ns"] == pytest.approx(12.0, abs=0.02)
     assert figures["g1_per_ns"] == pytest.approx(0.25, rel=0.04)
     assert figures["g2_per_ns"] == pytest.approx(0.5, rel=0.04)
     assert figures["null_ratio"] >= 0.97
+    figures = solo_figures(wave, VDD)
     expected = 4.0 * math.log(0.4 / 3e-3) + 0.1
     assert figures["stage1_400mv_ns"] == pytest.approx(expected, abs=0.25)
 
@@ -241,7 +243,7 @@ def test_coupled_rates_without_null(tmp_path):
 def test_coupled_null_is_found(tmp_path):
     print("coupled stages beating with a 4 ns period")
     path = write_wave(tmp_path / "coupled.txt", coupled_wave(beat=4e-9))
-    figures = coupled_figures(path, VDD)
+    figures = coupled_figures(read_coupled(path), VDD)
     assert figures["null_ratio"] < 0.5
 
 
@@ -250,5 +252,7 @@ def test_stage1_short_of_400mv_fails(tmp_path):
     columns = coupled_wave()
     columns["solo1"] = carrier(columns["time"], growing(columns["time"], 4e-9, final=0.3))
     path = write_wave(tmp_path / "coupled.txt", columns)
+    wave = read_coupled(path)
+    assert coupled_figures(wave, VDD)["g2_per_ns"] == pytest.approx(0.5, rel=0.04)
     with pytest.raises(MeasureError, match="never reaches 400"):
-        coupled_figures(path, VDD)
+        solo_figures(wave, VDD)
