@@ -153,17 +153,20 @@ def window_codes(gains, low=WINDOW_DB[0], high=WINDOW_DB[1]):
 
 
 def growth_figures(path, vdd):
-    """Figures of the growth bench from its wrdata file."""
+    """Figures of the growth bench, and the reasons for any that could not be read."""
     wave = load_wrdata(path, [STAGE1, GATE, TRIM_TAIL] + [code_tail(code) for code in CODES])
     time = wave["time"]
+    problems = []
 
     # fit stage 1's growth
     stage = Growth(time, wave[GATE], wave[STAGE1], vdd)
-    figures = {
-        "tau1_ns": 1e9 * stage.tau(),
-        "start1_mv": 1e3 * stage.start,
-        "final1_mv": 1e3 * stage.final,
-    }
+    figures = {}
+    try:
+        figures["tau1_ns"] = 1e9 * stage.tau()
+    except MeasureError as error:
+        problems.append(f"tau1: {error}")
+    figures["start1_mv"] = 1e3 * stage.start
+    figures["final1_mv"] = 1e3 * stage.final
 
     # read the level and gain at every code's delay
     gains = []
@@ -179,7 +182,13 @@ def growth_figures(path, vdd):
     figures["td_trim_ns"] = 1e9 * delay
     figures["gain_trim_db"] = stage.gain_db(delay)
 
-    return figures, window_codes(gains)
+    # find the codes inside the phase window
+    window = window_codes(gains)
+    if window is None:
+        problems.append(f"no code has a stage-1 gain within {WINDOW_DB[0]} to {WINDOW_DB[1]} dB")
+    else:
+        figures["window_first_code"], figures["window_last_code"] = window
+    return figures, problems
 
 
 def read_coupled(path):

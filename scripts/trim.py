@@ -23,6 +23,7 @@ import detect_post  # noqa: E402
 CONFIG = "signoff/pirquench.toml"
 SWEEP_CORNER = "tt_1v80_25"
 WORK = os.path.join(ROOT, "build", "trim")
+SLOPE_MV_DB = 0.5
 VDD = {"tt_1v80_25": 1.80, "ss_1v62_m40": 1.62, "ff_1v98_105": 1.98}
 
 
@@ -33,9 +34,10 @@ class TrimError(RuntimeError):
 def simulate(bench, corner, out, extra=()):
     """Run one bench at one corner into its own folder and return that run's folder."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, *extra]
+    # A missed row also exits non-zero, so the run's own files decide
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     runs = glob.glob(os.path.join(out, "spec", bench, corner + "*"))
-    if result.returncode != 0 or len(runs) != 1:
+    if len(runs) != 1 or "ngspice:" in result.stdout:
         raise TrimError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
     return runs[0]
 
@@ -59,10 +61,17 @@ def delay_table(corner):
     return read_delays(os.path.join(run, "delays.csv"))
 
 
-def sweep_point(code, tanks):
+def sweep_point(code, tanks, reuse=False):
+    out = os.path.join(WORK, f"sweep_{code}")
+    done = glob.glob(os.path.join(out, "spec", "detect", SWEEP_CORNER + "*", "detect.txt"))
+    if reuse and len(done) == 1:
+        figures = detect_post.figures(done[0], VDD[SWEEP_CORNER])
+        print(f"trim: delay code {code:2d}: contrast {figures['contrast_mv']:7.2f} mV, "
+              f"slope {figures['slope_mv_db']:6.3f} mV/dB (earlier run)", flush=True)
+        return figures
     extra = ["--at", f"dcode={code}", "--at", f"tank1_code={tanks['tank1_code']}",
              "--at", f"tank2_code={tanks['tank2_code']}"]
-    run = simulate("detect", SWEEP_CORNER, os.path.join(WORK, f"sweep_{code}"), extra)
+    run = simulate("detect", SWEEP_CORNER, out, extra)
     figures = detect_post.figures(os.path.join(run, "detect.txt"), VDD[SWEEP_CORNER])
     print(f"trim: delay code {code:2d}: contrast {figures['contrast_mv']:7.2f} mV, "
           f"slope {figures['slope_mv_db']:6.3f} mV/dB", flush=True)
@@ -101,7 +110,10 @@ def plot_sweep(path, delays, results):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
-    jobs = parser.parse_args().jobs
+    parser.add_argument("--reuse", action="store_true",
+                        help="take sweep points from earlier runs of the same netlist")
+    arguments = parser.parse_args()
+    jobs = arguments.jobs
     os.makedirs(WORK, exist_ok=True)
 
     try:
@@ -114,15 +126,21 @@ def main():
 
         # contrast of every delay code at the sweep corner
         with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-            results = list(pool.map(lambda code: sweep_point(code, tanks[SWEEP_CORNER]),
-                                    range(16)))
+            results = list(pool.map(
+                lambda code: sweep_point(code, tanks[SWEEP_CORNER], arguments.reuse), range(16)))
     except (TrimError, MeasureError, OSError, ValueError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         print("trim: nothing written", file=sys.stderr)
         return 1
 
+    # largest contrast among the codes whose log slope meets the specification's bar
     contrast = np.array([figures["contrast_mv"] for figures in results])
-    best = int(np.argmax(contrast))
+    slope = np.array([figures["slope_mv_db"] for figures in results])
+    allowed = slope >= SLOPE_MV_DB
+    if not np.any(allowed):
+        print(f"trim: no code reaches {SLOPE_MV_DB} mV/dB, so the contrast alone decides")
+        allowed[:] = True
+    best = int(np.argmax(np.where(allowed, contrast, -np.inf)))
     best_ns = delays[SWEEP_CORNER][best]
     inside = 0 < best < 15 and contrast[0] < contrast[best] > contrast[-1]
     print(f"trim: best delay code {best} at {best_ns:.2f} ns, contrast {contrast[best]:.2f} mV; "

@@ -163,7 +163,8 @@ def test_window_codes_in_both_orders():
 def test_growth_figures_from_file(tmp_path):
     print("growth bench file with tau 4 ns and delays from 5 ns in 1 ns steps")
     path = write_wave(tmp_path / "growth.txt", growth_wave())
-    figures, window = growth_figures(path, VDD)
+    figures, problems = growth_figures(path, VDD)
+    assert problems == []
     assert figures["tau1_ns"] == pytest.approx(4.0, rel=0.03)
     assert figures["start1_mv"] == pytest.approx(3.0, rel=0.02)
     assert figures["td_code0_ns"] == pytest.approx(5.0, abs=0.02)
@@ -174,8 +175,21 @@ def test_growth_figures_from_file(tmp_path):
         expected = min(20 * math.log10(math.exp((delay + 0.1e-9) / 4e-9)), 20 * math.log10(0.8 / 3e-3))
         assert figures[f"gain_code{code}_db"] == pytest.approx(expected, abs=0.35)
     gains = [figures[f"gain_code{code}_db"] for code in CODES]
-    assert window == window_codes(gains)
-    assert window == (2, 8)
+    assert window_codes(gains) == (2, 8)
+    assert (figures["window_first_code"], figures["window_last_code"]) == (2, 8)
+
+
+def test_growth_file_that_never_grows_is_reported(tmp_path):
+    print("growth bench file with a flat stage 1")
+    columns = growth_wave()
+    columns["stage1"] = carrier(columns["time"], np.full_like(columns["time"], 3e-3))
+    path = write_wave(tmp_path / "growth.txt", columns)
+    figures, problems = growth_figures(path, VDD)
+    assert "tau1_ns" not in figures
+    assert "window_first_code" not in figures
+    assert any("does not grow" in problem for problem in problems)
+    assert any("no code" in problem for problem in problems)
+    assert figures["gain_code15_db"] == pytest.approx(0.0, abs=0.1)
 
 
 def test_swapped_columns_fail(tmp_path):
@@ -187,7 +201,7 @@ def test_swapped_columns_fail(tmp_path):
         growth_figures(path, VDD)
 
 
-def test_tail_before_q1_fails(tmp_path):
+def test_tail_that_never_rises_fails(tmp_path):
     print("code 3 tail never rises")
     columns = growth_wave()
     columns["v(q2_3)"] = np.zeros_like(columns["time"])
