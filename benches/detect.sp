@@ -21,6 +21,7 @@ rsource noisy rf_in 50
 .control
 set num_threads=1
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata detect.txt v(xdut.xanalog.det_raw) v(xdut.xanalog.out1p)-v(xdut.xanalog.out1n) v(xdut.xanalog.out2p)-v(xdut.xanalog.out2n) v(xdut.q1)

@@ -35,6 +35,7 @@ xdut vdd 0 rf_in en clk_q ibias t1c0 t1c1 t1c2 t2c0 t2c1 t2c2 dc0 dc1 dc2 dc3 de
 .control
 set num_threads=1
 run
+rusage time
 meas tran idd_avg avg i(vdd) from=0.5u to=1u
 let idd_ua = -idd_avg*1e6
 echo "powerdown: schematic, en and clk_q low"

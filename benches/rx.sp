@@ -4,7 +4,8 @@
 * carrier from the start
 .param pin=-50
 .param emf={2*sqrt(100*pwr(10, (pin-30)/10))}
-.param tstop={5n + quench_periods*100n}
+.param periods={quench_periods}
+.param tstop={5n + periods*100n}
 brf carrier 0 v={emf*sin(2*3.14159265358979*2.44e9*time)}
 rsource carrier rf_in 50
 
@@ -14,6 +15,7 @@ rsource carrier rf_in 50
 .control
 set num_threads=1
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata rx.txt v(det_out) v(xdut.xanalog.det_raw) v(xdut.xanalog.out1p)-v(xdut.xanalog.out1n) v(xdut.xanalog.out2p)-v(xdut.xanalog.out2n) v(xdut.q1) i(vdd)

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading it against the
-specification and working failing cases through it in numbers. A second
-reading of the plan added the cases C1 to C4. Each row below gives the failing
+The architecture was reviewed before any circuit was drawn, by reading it
+against the specification and working failing cases through it in numbers. A
+second reading of the architecture added the cases C1 to C4. Each row below gives the failing
 case, its severity, the fix taken, the bench or test that covers it, and its
 status on the schematic at the time of writing. Figures name their bench and
 corner; every one of them comes from the schematic.

@@ -3,7 +3,7 @@
 SEQUENCER_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQUENCER_RTL := rtl/pq_sequencer.sv
 
-.PHONY: synth cosim sequencer-test
+.PHONY: synth cosim sequencer-test sequencer-report
 
 synth: build/synth/pq_sequencer.spice
 
@@ -31,3 +31,7 @@ build/sequencer/sequencer_tb.vvp: tests/sequencer_tb.sv $(SEQUENCER_RTL)
 
 sequencer-test: build/sequencer/sequencer_tb.vvp
 	vvp -n $<
+
+# Print the counts without failing, for the sign-off bench
+sequencer-report: build/sequencer/sequencer_tb.vvp
+	vvp -n $< +report_only
