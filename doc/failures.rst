@@ -55,3 +55,21 @@ The common-gate device at 0.15 um length drew 1.14 mA at ff_1v98_105 instead
 of 0.6 mA, because its current against the replica rose about 100 % per volt
 of drain voltage. It was lengthened to 0.25 um, and the replica got a source
 resistor that copies the choke's DC drop.
+
+Contrast at the slow corner
+---------------------------
+With the best delay found at tt (9.9 ns, code 5) carried to the other corners
+as the nearest code in ns, ss_1v62_m40 ran at code 4 (10.3 ns) and gave
+8.49 mV of -60 dBm contrast, below 10 mV. Stage 1 grows later at the slow
+corner, so that delay sampled it before it had lifted the carrier above the
+noise. At ss codes 5, 6 and 7 gave 13.8, 24.1 and 26.2 mV. make trim now
+sweeps a window of codes at each corner around the delay found at tt and
+takes the one with the largest contrast whose log slope reaches 0.5 mV/dB.
+
+Tank bank range against the MIM corners
+---------------------------------------
+The MIM corners move the tank by -5.6 % (ss_1v62_m40) and +6.3 %
+(ff_1v98_105). A binary bank with steps under 2.5 % put ss on code 0 and ff on
+code 7, which make trim refuses. The bank weights are now 1, 2.3 and 4.6 with
+a larger unit, which gives codes 1, 3 and 6 at ss, tt and ff but a largest
+step of 3.1 % at code 0.
