@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from pirquench.measure import (MeasureError, load_wrdata, log_slope, on_phases,  # noqa: E402
+from pirquench.measure import (MeasureError, post_main, load_wrdata, log_slope, on_phases,  # noqa: E402
                                peak_in_phases, period_means, rising_edges)
 
 # Carrier schedule of benches/detect.sp
@@ -52,19 +52,6 @@ def figures(path, vdd):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        result = figures(os.path.join(folder, "detect.txt"), vdd)
-    except (KeyError, ValueError) as error:
-        print(f"detect_post: {error}", file=sys.stderr)
-        return 1
-    print("detect: schematic, device noise absent in transient, input noise source only")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post_main("detect", "detect.txt", figures,
+                       "schematic, device noise absent in transient, input noise source only"))

@@ -1,5 +1,4 @@
 * pirquench powerdown bench
-.include $ROOT/trim/codes.spice
 .include $ROOT/cells/pirquench.spice
 
 * supplies and reference
@@ -16,16 +15,7 @@ rsource rf_in 0 50
 cslicer det_out 0 0.5p
 
 * trim codes
-vt1c0 t1c0 0 {vdd*(floor(tank1_code/1)-2*floor(tank1_code/2))}
-vt1c1 t1c1 0 {vdd*(floor(tank1_code/2)-2*floor(tank1_code/4))}
-vt1c2 t1c2 0 {vdd*(floor(tank1_code/4)-2*floor(tank1_code/8))}
-vt2c0 t2c0 0 {vdd*(floor(tank2_code/1)-2*floor(tank2_code/2))}
-vt2c1 t2c1 0 {vdd*(floor(tank2_code/2)-2*floor(tank2_code/4))}
-vt2c2 t2c2 0 {vdd*(floor(tank2_code/4)-2*floor(tank2_code/8))}
-vdc0 dc0 0 {vdd*(floor(delay_code/1)-2*floor(delay_code/2))}
-vdc1 dc1 0 {vdd*(floor(delay_code/2)-2*floor(delay_code/4))}
-vdc2 dc2 0 {vdd*(floor(delay_code/4)-2*floor(delay_code/8))}
-vdc3 dc3 0 {vdd*(floor(delay_code/8)-2*floor(delay_code/16))}
+.include $ROOT/benches/code_pins.spi
 
 xdut vdd 0 rf_in en clk_q ibias t1c0 t1c1 t1c2 t2c0 t2c1 t2c2 dc0 dc1 dc2 dc3 det_out rx_ready pirquench
 

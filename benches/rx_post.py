@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from pirquench.measure import (MeasureError, final_value, load_wrdata, period_means,  # noqa: E402
+from pirquench.measure import (MeasureError, post_main, final_value, load_wrdata, period_means,  # noqa: E402
                                rising_edges, settling_time)
 
 PERIOD = 100e-9
@@ -54,19 +54,6 @@ def figures(path, vdd):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        result = figures(os.path.join(folder, "rx.txt"), vdd)
-    except (KeyError, ValueError) as error:
-        print(f"rx_post: {error}", file=sys.stderr)
-        return 1
-    print("rx: schematic, no input noise")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post_main("rx", "rx.txt", figures,
+                       "schematic, no input noise"))

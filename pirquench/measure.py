@@ -1,6 +1,8 @@
 """Receiver figures from bench waveforms."""
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -164,3 +166,18 @@ def emf_volts(power_dbm, resistance=50.0):
     if not math.isfinite(power_dbm):
         raise MeasureError("power is not a number")
     return 2.0 * math.sqrt(2.0 * resistance * 10.0 ** ((power_dbm - 30.0) / 10.0))
+
+
+def post_main(bench, filename, figures, note):
+    """Print a bench's figures from the run folder that signoff names."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        result = figures(os.path.join(folder, filename), vdd)
+    except (KeyError, ValueError) as error:
+        print(f"{bench}_post: {error}", file=sys.stderr)
+        return 1
+    print(f"{bench}: {note}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
