@@ -26,9 +26,8 @@ corner; every one of them comes from the schematic.
        2 mA, amplitudes budgeted on the loaded Rp.
      - core bench (tails held on, amplitude beside (4/pi) I Rp_eff);
        detect.swing_mv (stage_swing row).
-     - core at tt: stage 1 812 mV against 836 mV, stage 2 1089 mV against
-       1032 mV. stage_swing at ss_1v62_m40 is in signoff/pending until its
-       run.
+     - met on the schematic. core at tt: stage 1 812 mV against 836 mV,
+       stage 2 1089 mV against 1032 mV. stage_swing at ss_1v62_m40: 564 mV.
    * - R2
      - A source follower rises by less than the per-side amplitude, so the
        first slope estimate was 0.3 mV/dB.
@@ -36,7 +35,8 @@ corner; every one of them comes from the schematic.
      - Stage 2 near 1.1 V differential, follower sized for peak following.
      - detector bench (0.1 to 0.5 V a side); detect.slope_mv_db (log_slope).
      - detector at tt: 351 mV burst rise at 0.5 V a side (70 %). log_slope
-       is unmet and pending.
+       met on the schematic at the trimmed codes: 0.64, 0.55 and 0.66 mV/dB
+       at tt, ss and ff.
    * - R3
      - Two regenerating tanks with strong coupling split into beating modes,
        and the log response turns into steps.
@@ -44,7 +44,10 @@ corner; every one of them comes from the schematic.
      - Stage 2 grows faster than stage 1 (0.5 and 0.25 per ns), coupling
        k = 0.013.
      - coupled bench (growth rates after t_d, smallest envelope after t_d).
-     - see the coupled bench in the README.
+     - met at tt and ss: growth 0.18 and 0.40 per ns at tt, 0.22 and 0.44
+       per ns at ss, and the smallest stage-2 envelope after t_d is 1.03 and
+       1.02 times its value at t_d (no null). At ff stage 1 does not saturate
+       (R9), so the rates are not read there.
    * - R4
      - With a fast stage 1 the linear window lay before the shortest delay
        code, and no code met both delay_span and log_slope.
@@ -54,7 +57,11 @@ corner; every one of them comes from the schematic.
        22 ns in steps under half the window.
      - growth bench (tau1 and gain at every code's t_d); make trim's
        transistor sweep of contrast and slope over all 16 codes.
-     - the sweep at tt peaks inside the range (README); log_slope unmet.
+     - tau1 is 3.8 ns at tt. The sweep peaks inside the range (code 6,
+       11.0 ns), and codes 5 or 6 are best at every corner. The window from
+       stage 1's gain at t_d (14 to 29.5 dB) lies at codes 11 to 15 instead,
+       because stage 1 keeps growing after t_d and saturates the -40 dBm
+       case. The window must be re-derived with the model.
    * - R5
      - The agreement figure was mostly stage 2's plateau, and single readings
        of det_out move by 9 % with the quench ripple.
@@ -103,7 +110,10 @@ corner; every one of them comes from the schematic.
      - kQ about 0.13, and the critical current is taken with the other tank
        present.
      - coupled bench with stage 2 held off at ff_1v98_105 and at 1.62 V.
-     - see the coupled bench in the README.
+     - Unmet. With stage 2 held off, stage 1 reaches 400 mV after 29.9 ns
+       at tt and 31.1 ns at ss, and peaks at 388 mV at ff_1v98_105 and
+       96 mV at ff with 1.62 V. Stage 1's gm is below 1.3 times critical
+       when hot. Listed in signoff/pending.
    * - R10
      - The carrier-off level rested on the source's noise alone, about 10 dB
        quieter than the receiver, so contrast read high.
