@@ -11,7 +11,7 @@ brf carrier 0 v={(time < tswitch1 ? 0 : time < tswitch2 ? emf60 : emf40)*sin(2*3
 * The step is kept off the clock's 0.1 ns grid, because noise steps that land on
 * the clock and enable breakpoints stop the transient with "timestep too small".
 * Sigma comes from the inject_noise bench's input noise at each corner.
-.param noise_sigma={corner_index == 0 ? 211.3u : corner_index == 1 ? 178.7u : 249.1u}
+.param noise_sigma={corner_index == 0 ? 223.2u : corner_index == 1 ? 183.7u : 272.7u}
 vnoise carrier noisy trrandom(2 0.1937n 0.0113n {noise_sigma} 0)
 rsource noisy rf_in 50
 

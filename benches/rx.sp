@@ -3,7 +3,8 @@
 
 * carrier from the start
 .param pin=-50
-.param emf={2*sqrt(100*pwr(10, (pin-30)/10))}
+.param power_dbm={pin}
+.param emf={2*sqrt(100*pwr(10, (power_dbm-30)/10))}
 .param periods={quench_periods}
 .param tstop={5n + periods*100n}
 brf carrier 0 v={emf*sin(2*3.14159265358979*2.44e9*time)}

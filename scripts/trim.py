@@ -24,7 +24,7 @@ CONFIG = "signoff/pirquench.toml"
 SWEEP_CORNER = "tt_1v80_25"
 WORK = os.path.join(ROOT, "build", "trim")
 SLOPE_MV_DB = 0.5
-OTHER_SPAN = 3
+OTHER_SPAN = 2
 VDD = {"tt_1v80_25": 1.80, "ss_1v62_m40": 1.62, "ff_1v98_105": 1.98}
 
 
@@ -154,7 +154,7 @@ def main():
             window = {}
             for corner in others:
                 nearest = int(np.argmin(np.abs(np.asarray(delays[corner]) - best_ns)))
-                for code in range(max(nearest - 1, 0), min(nearest + OTHER_SPAN, 15) + 1):
+                for code in range(max(nearest - OTHER_SPAN, 0), min(nearest + OTHER_SPAN, 15) + 1):
                     window[corner, code] = pool.submit(sweep_point, corner, code, tanks[corner],
                                                        arguments.reuse)
             for corner in others:
