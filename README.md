@@ -21,9 +21,9 @@ Every figure below is from the schematic (no layout is drawn yet), taken by `sig
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| function_typical, -60 dBm contrast | at least 10 mV | 18.8 mV | detect, tt_1v80_25 |
-| function, -60 dBm contrast | at least 10 mV | 24.1 mV, 12.5 mV | detect, ss_1v62_m40, ff_1v98_105 |
-| log_slope | at least 0.5 mV/dB | 0.64, 0.55, 0.66 mV/dB | detect, tt, ss, ff (schematic; the row asks for the extracted core) |
+| function_typical, -60 dBm contrast | at least 10 mV | 18.7 mV | detect, tt_1v80_25 |
+| function, -60 dBm contrast | at least 10 mV | 24.0 mV, 12.5 mV | detect, ss_1v62_m40, ff_1v98_105 |
+| log_slope | at least 0.5 mV/dB | 0.64, 0.55, 0.68 mV/dB | detect, tt, ss, ff (schematic; the row asks for the extracted core) |
 | stage_swing, weaker stage | at least 400 mV | 564 mV | detect, ss_1v62_m40 |
 | rx_power | at most 6 mW | 3.03 mW | rx, tt_1v80_25 (schematic; the row asks for the extracted core) |
 | wakeup_time | at most 2 us | 1.63, 1.90, 1.43 us | rx, tt, ss, ff |
@@ -35,6 +35,19 @@ Every figure below is from the schematic (no layout is drawn yet), taken by `sig
 
 The rows not built yet stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`.
 
+The block benches carry no rows. They were run with `signoff sim signoff/pirquench.toml BENCH --corner CORNER` on the schematic, at the recorded codes, and give the figures below.
+
+| Bench | Figures | Corner |
+|---|---|---|
+| tank | resonance 2.464 GHz (tank 1) and 2.447 GHz (tank 2) at code 3, largest step 3.0 % | tt_1v80_25 |
+| core, tails held on | stage 1 784 mV against (4/pi) I Rp_eff = 804 mV at 1.46 mA, stage 2 1049 mV against 1010 mV at 1.79 mA, Rp_eff 864 and 888 ohm differential | tt_1v80_25 |
+| growth | tau1 3.8 ns from 1.9 mV, stage-1 gain 4.5 dB at the recorded t_d | tt_1v80_25 |
+| coupled | growth 0.18 and 0.40 per ns after t_d, no null (1.03); stage 1 alone reaches 400 mV after 29.9 ns | tt_1v80_25 |
+| coupled | stage 1 alone peaks at 388 mV, and at 96 mV with 1.62 V | ff_1v98_105 |
+| detector | det_raw rises 351 mV during a 0.5 V burst a side, tau 398 ns, 30.5 uA | tt_1v80_25 |
+| inject | input resistance 83 ohm (S11 -12.2 dB), 1.04 mA with the dummy, NF 10.3 dB | tt_1v80_25 |
+| inject at -10 dBm | largest drain-source voltage of an RF device 1.32 V, input resistance 99 ohm | ff_1v98_105 |
+
 ## Running it
 
 You need the SKY130A PDK under `$PDK_ROOT`, ngspice 45, Yosys, Icarus Verilog and the `signoff` command on the path. `signoff` is the project's sign-off tool and is not part of this repository. Its verdict is the last line it prints, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
@@ -45,7 +58,11 @@ Simulate the whole receiver from enable through 25 quench periods at one corner 
 make sim CORNER=ss_1v62_m40 PIN=-50
 ```
 
-It prints the rx bench's figures and writes `build/sim/rx_CORNER_PIN.png` with det_out and both tank envelopes. CORNER is one of tt_1v80_25, ss_1v62_m40 and ff_1v98_105. PIN is the available power in dBm and must not exceed -10 dBm.
+It prints the rx bench's figures and writes `build/sim/rx_CORNER_PIN.png` with det_out and both tank envelopes. The plot below is the one this command wrote (schematic, ss_1v62_m40, -50 dBm). det_out falls from its power-down level to its idle level while settle shorts the filter resistor, then rises by 61 mV with the carrier, and settles within 5 % 1.90 us after en.
+
+![make sim at the slow corner](doc/rx_ss_1v62_m40.png)
+
+CORNER is one of tt_1v80_25, ss_1v62_m40 and ff_1v98_105. PIN is the available power in dBm and must not exceed -10 dBm.
 
 Run the tests and the whole sign-off, as CI does:
 
@@ -81,11 +98,11 @@ bias_en follows en at once. en is synchronised in two flops on rising edges of c
 
 | Corner | Tank 1 code | Tank 2 code | Delay code | t_d (ns) | -60 dBm contrast (mV) |
 |---|---|---|---|---|---|
-| tt_1v80_25 | 3 | 3 | 5 | 9.91 | 18.8 |
-| ss_1v62_m40 | 1 | 1 | 6 | 12.57 | 24.1 |
-| ff_1v98_105 | 6 | 6 | 4 | 8.62 | 12.5 |
+| tt_1v80_25 | 3 | 3 | 5 | 9.91 | 18.7 |
+| ss_1v62_m40 | 1 | 1 | 6 | 12.57 | 24.0 |
+| ff_1v98_105 | 6 | 6 | 3 | 7.62 | 12.5 |
 
-At tt the contrast peaks at code 6 (23.2 mV), but its log slope is 0.35 mV/dB, so code 5 is taken.
+At tt the contrast peaks at code 6 (23.0 mV), but its log slope is 0.35 mV/dB, so code 5 is taken.
 
 The sweep shows the two-stage technique. The contrast rises with the delay while stage 2 samples a stage 1 that has not yet lifted the carrier above the noise, peaks where stage 1 has, and falls as stage 1 saturates on the carrier before stage 2 starts. The log slope falls over the same range, because a saturated stage 1 no longer tells -60 dBm from -40 dBm. The points are from the schematic with the input noise source of the detect bench, so device noise is only present as referred to the input.
 
