@@ -9,7 +9,7 @@ PYTHON  ?= python3
 
 include mk/sequencer.mk
 
-.PHONY: all build sim trim test unit blocks model layout datasheet clean check-corner check-pin
+.PHONY: all build sim trim test unit blocks wakeup-phases model layout datasheet clean check-corner check-pin
 
 all: build
 
@@ -34,6 +34,12 @@ sim: check-corner check-pin build
 	signoff sim $(CONFIG) rx --corner $(CORNER) --at pin=$(PIN) --at quench_periods=$(PERIODS) \
 	  --out build/sim/$(CORNER)_$(PIN)
 	$(PYTHON) scripts/plot_rx.py build/sim/$(CORNER)_$(PIN) build/sim/rx_$(CORNER)_$(PIN).png
+
+# Sweep en over ten clk_q phases at the slow corner
+PHASES := 5e-9,15e-9,25e-9,35e-9,45e-9,55e-9,65e-9,75e-9,85e-9,95e-9
+wakeup-phases: build
+	signoff sim $(CONFIG) rx --corner ss_1v62_m40 --at en_at=$(PHASES) --at quench_periods=32 \
+	  --out build/wakeup_phases
 
 # Set the tank codes and the stage-2 delay
 trim: build

@@ -10,8 +10,9 @@ iref vref ibias 10u
 vclk clk_b 0 pulse({vdd} 0 0 0.2n 0.2n 40n 100n)
 xclk clk_b 0 0 vref vref clk_q sky130_fd_sc_hd__inv_2
 
-* enable 5 ns after a rising clk_q edge
-ven en 0 pwl(0 0 5n 0 5.2n {vdd})
+* enable 5 ns after a rising clk_q edge unless swept
+.param en_at=5n
+ven en 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd})
 
 * trim codes
 .include $ROOT/benches/code_pins.spi

@@ -81,8 +81,9 @@ corner; every one of them comes from the schematic.
        an interpolated band crossing, final value extrapolated.
      - tests/test_measure.py (tau 494 ns from 0.36 us reads 1.84 us within
        10 ns); rx bench (wakeup_time).
-     - unit test passes. The sweep of en over ten clock phases is not built
-       yet.
+     - unit test passes. make wakeup-phases (rx at ss_1v62_m40, en at ten
+       phases of clk_q, 32 periods): 1.894 to 1.952 us, worst with en 95 ns
+       after a rising clk_q edge.
    * - R7
      - The delay deck read only the committed code, so mismatch could never
        move delay_span.

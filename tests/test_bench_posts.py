@@ -62,13 +62,14 @@ def test_detect_schedule_mismatch_fails(tmp_path):
         detect_post.figures(detect_wave(tmp_path, 0.5, 0.7, first=0.5e-6), VDD)
 
 
-def rx_wave(tmp_path, tau=400e-9, first=0.3e-6, periods=32):
-    time = np.arange(0, 5e-9 + periods * 100e-9, 0.1e-9)
+def rx_wave(tmp_path, tau=400e-9, first=0.3e-6, periods=32, enable=5e-9):
+    time = np.arange(0, enable + periods * 100e-9, 0.1e-9)
     gate = quench_gate(time, first)
     rise = np.where(time > first, 1 - np.exp(-(time - first) / tau), 0.0)
     out = 1.15 + 0.05 * rise
     return write_wave(tmp_path / "rx.txt", {
         "time": time,
+        rx_post.ENABLE: np.where(time > enable, VDD, 0.0),
         rx_post.OUT: out,
         rx_post.GATE: gate,
         rx_post.SUPPLY: np.full_like(time, -2e-3),
@@ -81,6 +82,13 @@ def test_rx_wakeup_and_power(tmp_path):
     assert result["wakeup_us"] == pytest.approx(expected, abs=0.01)
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-6)
     assert result["det_rise_mv"] == pytest.approx(50, abs=0.5)
+
+
+def test_rx_wakeup_counts_from_the_enable_edge(tmp_path):
+    early = rx_post.figures(rx_wave(tmp_path, first=0.3e-6, enable=5e-9), VDD)
+    late = rx_post.figures(rx_wave(tmp_path, first=0.38e-6, enable=85e-9), VDD)
+    assert late["first_quench_us"] == pytest.approx(0.295, abs=0.001)
+    assert late["wakeup_us"] == pytest.approx(early["wakeup_us"], abs=0.005)
 
 
 def test_rx_slower_output_wakes_later(tmp_path):

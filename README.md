@@ -26,7 +26,7 @@ Every figure below is from the schematic (no layout is drawn yet), taken by `sig
 | log_slope | at least 0.5 mV/dB | 0.64, 0.55, 0.68 mV/dB | detect, tt, ss, ff (schematic; the row asks for the extracted core) |
 | stage_swing, weaker stage | at least 400 mV | 564 mV | detect, ss_1v62_m40 |
 | rx_power | at most 6 mW | 3.03 mW | rx, tt_1v80_25 (schematic; the row asks for the extracted core) |
-| wakeup_time | at most 2 us | 1.63, 1.90, 1.43 us | rx, tt, ss, ff |
+| wakeup_time | at most 2 us | 1.63, 1.90, 1.43 us; 1.89 to 1.95 us over ten en phases at ss | rx, tt, ss, ff; make wakeup-phases |
 | powerdown_current | at most 2 uA | 0.020 uA | powerdown, ff_1v98_105 |
 | delay_span, codes to spare | at least 2 | 5, 6, 3 in every one of 20 mismatch samples | delay, tt, ss, ff |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | sequencer (Icarus) |
@@ -72,7 +72,7 @@ make test
 
 Both commands install the pinned Python packages of `requirements.txt` and build the sequencer netlist and its co-simulation model first.
 
-Other targets: `make trim` sets the codes (below), and `make blocks CORNER=...` runs the block benches (tank, core, growth, detector, inject, inject_noise). `make model`, `make layout` and `make datasheet` are not built yet and stop with an error.
+Other targets: `make trim` sets the codes (below), `make blocks CORNER=...` runs the block benches (tank, core, growth, detector, inject, inject_noise), and `make wakeup-phases` runs the rx bench at ss_1v62_m40 with en at ten phases of clk_q. `make model`, `make layout` and `make datasheet` are not built yet and stop with an error.
 
 ## Ports
 
