@@ -47,7 +47,7 @@ trim: build
 
 # Run the block benches at one corner
 blocks: check-corner build
-	signoff sim $(CONFIG) tank core growth detector inject inject_noise --corner $(CORNER) \
+	signoff sim $(CONFIG) tank core growth coupled detector inject inject_noise --corner $(CORNER) \
 	  --out build/blocks/$(CORNER)
 
 unit: build/.requirements

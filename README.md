@@ -72,7 +72,7 @@ make test
 
 Both commands install the pinned Python packages of `requirements.txt` and build the sequencer netlist and its co-simulation model first.
 
-Other targets: `make trim` sets the codes (below), `make blocks CORNER=...` runs the block benches (tank, core, growth, detector, inject, inject_noise), and `make wakeup-phases` runs the rx bench at ss_1v62_m40 with en at ten phases of clk_q. `make model`, `make layout` and `make datasheet` are not built yet and stop with an error.
+Other targets: `make trim` sets the codes (below), `make blocks CORNER=...` runs the block benches (tank, core, growth, coupled, detector, inject, inject_noise), and `make wakeup-phases` runs the rx bench at ss_1v62_m40 with en at ten phases of clk_q. `make model`, `make layout` and `make datasheet` are not built yet and stop with an error.
 
 ## Ports
 
