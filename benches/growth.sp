@@ -1,6 +1,5 @@
 * pirquench stage-1 growth bench
 .include $ROOT/cells/pq_analog.spice
-.include $ROOT/trim/codes.spice
 
 * feed the supplies and reference
 vdd vdd 0 {vdd}
@@ -24,16 +23,7 @@ brf carrier 0 v={2*sqrt(100*1e-9)*sin(2*3.14159265358979*2.44e9*time)}
 rsource carrier rf_in 50
 
 * set the trim codes
-vt1c0 t1c0 0 {vdd*(floor(tank1_code/1)-2*floor(tank1_code/2))}
-vt1c1 t1c1 0 {vdd*(floor(tank1_code/2)-2*floor(tank1_code/4))}
-vt1c2 t1c2 0 {vdd*(floor(tank1_code/4)-2*floor(tank1_code/8))}
-vt2c0 t2c0 0 {vdd*(floor(tank2_code/1)-2*floor(tank2_code/2))}
-vt2c1 t2c1 0 {vdd*(floor(tank2_code/2)-2*floor(tank2_code/4))}
-vt2c2 t2c2 0 {vdd*(floor(tank2_code/4)-2*floor(tank2_code/8))}
-vdc0 dc0 0 {vdd*(floor(delay_code/1)-2*floor(delay_code/2))}
-vdc1 dc1 0 {vdd*(floor(delay_code/2)-2*floor(delay_code/4))}
-vdc2 dc2 0 {vdd*(floor(delay_code/4)-2*floor(delay_code/8))}
-vdc3 dc3 0 {vdd*(floor(delay_code/8)-2*floor(delay_code/16))}
+.include $ROOT/benches/code_pins.spi
 
 * place the receiver, its own delay line at the trim code
 xana vdd 0 rf_in ibias bias_en q1 q2 q1d settle t1c0 t1c1 t1c2 t2c0 t2c1 t2c2
