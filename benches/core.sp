@@ -4,7 +4,8 @@
 * supplies and reference
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref ibias 10u
+.include $ROOT/benches/reference.spi
+xref vref ibias chip_reference
 ven bias_en 0 {vdd}
 vsettle settle 0 0
 cslicer det_out 0 0.5p
@@ -99,7 +100,7 @@ let stage2_tail_ma = 1e3*$t2
 let stage2_limit_mv = 1e3*limit2
 let both_amp1_mv = 1e3*$b1
 let both_amp2_mv = 1e3*$b2
-echo "core: schematic, tails held on"
+echo "core: tails held on"
 echo "rp1_ohm = $rp1"
 echo "rp2_ohm = $rp2"
 echo "stage1_amp_mv = $&stage1_amp_mv"

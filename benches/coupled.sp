@@ -4,8 +4,9 @@
 * feed the supplies and reference
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref ibias 10u
-iref2 vref ibias2 10u
+.include $ROOT/benches/reference.spi
+xref vref ibias chip_reference
+xref2 vref ibias2 chip_reference
 ven bias_en 0 {vdd}
 vsettle settle 0 0
 cslicer det_out 0 0.5p

@@ -4,7 +4,8 @@
 * feed the supplies and reference
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref ibias 10u
+.include $ROOT/benches/reference.spi
+xref vref ibias chip_reference
 ven bias_en 0 {vdd}
 vsettle settle 0 0
 cslicer det_out 0 0.5p
@@ -35,86 +36,70 @@ cqtrim q2trim 0 100f
 
 * add one delay line for each code, with its own q1 and q2
 * Each line has its own and2 for q1, because one and2 driving all 16 lines
-* would delay the q1 edge by about 0.75 ns. Each copy is fed by an ideal 10 uA
-* in place of pq_bias, and the 100 fF loads stand in for stage 2's quench input.
+* would delay the q1 edge by about 0.75 ns. The 100 fF loads stand in for
+* stage 2's quench input.
 xq1_0 clk_q vdd 0 0 vdd vdd q1_0 sky130_fd_sc_hd__and2_1
-id0 vdd ib0 10u
-xd0 vdd 0 q1_0 q1d0 0 0 0 0 ib0 0 pq_delay
+xd0 vdd 0 q1_0 q1d0 0 0 0 0 0 pq_delay
 xa0 q1_0 q1d0 0 0 vdd vdd q2_0 sky130_fd_sc_hd__and2_1
 cq0 q2_0 0 100f
 xq1_1 clk_q vdd 0 0 vdd vdd q1_1 sky130_fd_sc_hd__and2_1
-id1 vdd ib1 10u
-xd1 vdd 0 q1_1 q1d1 vdd 0 0 0 ib1 0 pq_delay
+xd1 vdd 0 q1_1 q1d1 vdd 0 0 0 0 pq_delay
 xa1 q1_1 q1d1 0 0 vdd vdd q2_1 sky130_fd_sc_hd__and2_1
 cq1 q2_1 0 100f
 xq1_2 clk_q vdd 0 0 vdd vdd q1_2 sky130_fd_sc_hd__and2_1
-id2 vdd ib2 10u
-xd2 vdd 0 q1_2 q1d2 0 vdd 0 0 ib2 0 pq_delay
+xd2 vdd 0 q1_2 q1d2 0 vdd 0 0 0 pq_delay
 xa2 q1_2 q1d2 0 0 vdd vdd q2_2 sky130_fd_sc_hd__and2_1
 cq2 q2_2 0 100f
 xq1_3 clk_q vdd 0 0 vdd vdd q1_3 sky130_fd_sc_hd__and2_1
-id3 vdd ib3 10u
-xd3 vdd 0 q1_3 q1d3 vdd vdd 0 0 ib3 0 pq_delay
+xd3 vdd 0 q1_3 q1d3 vdd vdd 0 0 0 pq_delay
 xa3 q1_3 q1d3 0 0 vdd vdd q2_3 sky130_fd_sc_hd__and2_1
 cq3 q2_3 0 100f
 xq1_4 clk_q vdd 0 0 vdd vdd q1_4 sky130_fd_sc_hd__and2_1
-id4 vdd ib4 10u
-xd4 vdd 0 q1_4 q1d4 0 0 vdd 0 ib4 0 pq_delay
+xd4 vdd 0 q1_4 q1d4 0 0 vdd 0 0 pq_delay
 xa4 q1_4 q1d4 0 0 vdd vdd q2_4 sky130_fd_sc_hd__and2_1
 cq4 q2_4 0 100f
 xq1_5 clk_q vdd 0 0 vdd vdd q1_5 sky130_fd_sc_hd__and2_1
-id5 vdd ib5 10u
-xd5 vdd 0 q1_5 q1d5 vdd 0 vdd 0 ib5 0 pq_delay
+xd5 vdd 0 q1_5 q1d5 vdd 0 vdd 0 0 pq_delay
 xa5 q1_5 q1d5 0 0 vdd vdd q2_5 sky130_fd_sc_hd__and2_1
 cq5 q2_5 0 100f
 xq1_6 clk_q vdd 0 0 vdd vdd q1_6 sky130_fd_sc_hd__and2_1
-id6 vdd ib6 10u
-xd6 vdd 0 q1_6 q1d6 0 vdd vdd 0 ib6 0 pq_delay
+xd6 vdd 0 q1_6 q1d6 0 vdd vdd 0 0 pq_delay
 xa6 q1_6 q1d6 0 0 vdd vdd q2_6 sky130_fd_sc_hd__and2_1
 cq6 q2_6 0 100f
 xq1_7 clk_q vdd 0 0 vdd vdd q1_7 sky130_fd_sc_hd__and2_1
-id7 vdd ib7 10u
-xd7 vdd 0 q1_7 q1d7 vdd vdd vdd 0 ib7 0 pq_delay
+xd7 vdd 0 q1_7 q1d7 vdd vdd vdd 0 0 pq_delay
 xa7 q1_7 q1d7 0 0 vdd vdd q2_7 sky130_fd_sc_hd__and2_1
 cq7 q2_7 0 100f
 xq1_8 clk_q vdd 0 0 vdd vdd q1_8 sky130_fd_sc_hd__and2_1
-id8 vdd ib8 10u
-xd8 vdd 0 q1_8 q1d8 0 0 0 vdd ib8 0 pq_delay
+xd8 vdd 0 q1_8 q1d8 0 0 0 vdd 0 pq_delay
 xa8 q1_8 q1d8 0 0 vdd vdd q2_8 sky130_fd_sc_hd__and2_1
 cq8 q2_8 0 100f
 xq1_9 clk_q vdd 0 0 vdd vdd q1_9 sky130_fd_sc_hd__and2_1
-id9 vdd ib9 10u
-xd9 vdd 0 q1_9 q1d9 vdd 0 0 vdd ib9 0 pq_delay
+xd9 vdd 0 q1_9 q1d9 vdd 0 0 vdd 0 pq_delay
 xa9 q1_9 q1d9 0 0 vdd vdd q2_9 sky130_fd_sc_hd__and2_1
 cq9 q2_9 0 100f
 xq1_10 clk_q vdd 0 0 vdd vdd q1_10 sky130_fd_sc_hd__and2_1
-id10 vdd ib10 10u
-xd10 vdd 0 q1_10 q1d10 0 vdd 0 vdd ib10 0 pq_delay
+xd10 vdd 0 q1_10 q1d10 0 vdd 0 vdd 0 pq_delay
 xa10 q1_10 q1d10 0 0 vdd vdd q2_10 sky130_fd_sc_hd__and2_1
 cq10 q2_10 0 100f
 xq1_11 clk_q vdd 0 0 vdd vdd q1_11 sky130_fd_sc_hd__and2_1
-id11 vdd ib11 10u
-xd11 vdd 0 q1_11 q1d11 vdd vdd 0 vdd ib11 0 pq_delay
+xd11 vdd 0 q1_11 q1d11 vdd vdd 0 vdd 0 pq_delay
 xa11 q1_11 q1d11 0 0 vdd vdd q2_11 sky130_fd_sc_hd__and2_1
 cq11 q2_11 0 100f
 xq1_12 clk_q vdd 0 0 vdd vdd q1_12 sky130_fd_sc_hd__and2_1
-id12 vdd ib12 10u
-xd12 vdd 0 q1_12 q1d12 0 0 vdd vdd ib12 0 pq_delay
+xd12 vdd 0 q1_12 q1d12 0 0 vdd vdd 0 pq_delay
 xa12 q1_12 q1d12 0 0 vdd vdd q2_12 sky130_fd_sc_hd__and2_1
 cq12 q2_12 0 100f
 xq1_13 clk_q vdd 0 0 vdd vdd q1_13 sky130_fd_sc_hd__and2_1
-id13 vdd ib13 10u
-xd13 vdd 0 q1_13 q1d13 vdd 0 vdd vdd ib13 0 pq_delay
+xd13 vdd 0 q1_13 q1d13 vdd 0 vdd vdd 0 pq_delay
 xa13 q1_13 q1d13 0 0 vdd vdd q2_13 sky130_fd_sc_hd__and2_1
 cq13 q2_13 0 100f
 xq1_14 clk_q vdd 0 0 vdd vdd q1_14 sky130_fd_sc_hd__and2_1
-id14 vdd ib14 10u
-xd14 vdd 0 q1_14 q1d14 0 vdd vdd vdd ib14 0 pq_delay
+xd14 vdd 0 q1_14 q1d14 0 vdd vdd vdd 0 pq_delay
 xa14 q1_14 q1d14 0 0 vdd vdd q2_14 sky130_fd_sc_hd__and2_1
 cq14 q2_14 0 100f
 xq1_15 clk_q vdd 0 0 vdd vdd q1_15 sky130_fd_sc_hd__and2_1
-id15 vdd ib15 10u
-xd15 vdd 0 q1_15 q1d15 vdd vdd vdd vdd ib15 0 pq_delay
+xd15 vdd 0 q1_15 q1d15 vdd vdd vdd vdd 0 pq_delay
 xa15 q1_15 q1d15 0 0 vdd vdd q2_15 sky130_fd_sc_hd__and2_1
 cq15 q2_15 0 100f
 

@@ -4,11 +4,13 @@
 * supplies and reference
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref ibias 10u
+.include $ROOT/benches/reference.spi
+xref vref ibias chip_reference
 
 * quench clock through a kit inverter
 vclk clk_b 0 pulse({vdd} 0 0 0.2n 0.2n 40n 100n)
-xclk clk_b 0 0 vref vref clk_q sky130_fd_sc_hd__inv_2
+vclock_supply clock_supply 0 {vdd}
+xclk clk_b 0 0 clock_supply clock_supply clk_q sky130_fd_sc_hd__inv_2
 
 * enable 5 ns after a rising clk_q edge unless swept
 .param en_at=5n
