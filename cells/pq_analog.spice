@@ -9,7 +9,7 @@
 + t1c0 t1c1 t1c2 t2c0 t2c1 t2c2 dc0 dc1 dc2 dc3 det_out
 
 * bias
-Xbias vdd vss ibias bias_en bias_off ib_inj ib_t1 ib_t2 ib_det ib_dly pq_bias
+Xbias vdd vss ibias bias_en bias_off ib_inj ib_t1 ib_t2 ib_det pq_bias
 
 * injection into tank 1
 Xinject vdd vss rf_in out1p out1n ib_inj bias_off pq_inject
@@ -19,7 +19,7 @@ Xcore vdd vss out1p out1n out2p out2n q1 q2 ib_t1 ib_t2 bias_off
 + t1c0 t1c1 t1c2 t2c0 t2c1 t2c2 pq_core
 
 * stage-2 delay
-Xdelay vdd vss q1 q1_delayed dc0 dc1 dc2 dc3 ib_dly bias_off pq_delay
+Xdelay vdd vss q1 q1_delayed dc0 dc1 dc2 dc3 bias_off pq_delay
 
 * detector
 Xdetector vdd vss out2p out2n det_raw det_out ib_det bias_off settle pq_detector

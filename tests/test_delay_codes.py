@@ -7,11 +7,21 @@ from pathlib import Path
 
 import pytest
 
-from pirquench.delay_codes import DelayTableError, code_span, read_best_delay, read_delays, span_for_run
+from pirquench.delay_codes import (
+    DelayTableError,
+    code_span,
+    code_steps,
+    pull_for_run,
+    read_best_delay,
+    read_delays,
+    span_for_run,
+    supply_pull,
+)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 KNOWN = [5.0 + 1.2 * code for code in range(16)]
+EVEN = [5.0 + 1.0 * code for code in range(16)]
 
 
 def test_reads_known_table():
@@ -126,17 +136,92 @@ def test_post_fails_without_figures(tmp_path, name):
 
 
 def test_post_fails_on_unknown_corner(tmp_path):
-    (tmp_path / "delays.csv").write_text((CASES / "delay_known.csv").read_text())
+    (tmp_path / "delays.csv").write_text((CASES / "delay_supplies.csv").read_text())
     result = run_post(tmp_path, corner="nocorner")
     assert result.returncode != 0
     assert "=" not in result.stdout
 
 
-def test_post_prints_both_figures(tmp_path):
-    (tmp_path / "delays.csv").write_text((CASES / "delay_known.csv").read_text())
+def test_post_prints_every_figure(tmp_path):
+    (tmp_path / "delays.csv").write_text((CASES / "delay_supplies.csv").read_text())
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 2
-    assert lines[0].startswith("spare_codes = ")
-    assert lines[1].startswith("delay_ns = ")
+    print("post printed", lines)
+    assert [line.split(" = ")[0] for line in lines] == ["spare_codes", "delay_ns", "pull_half_steps", "pull_ns"]
+    assert float(lines[2].split(" = ")[1]) == pytest.approx(0.25 / 0.3, abs=1e-4)
+    assert float(lines[3].split(" = ")[1]) == pytest.approx(0.35, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["delay_known.csv", "delay_supplies_garbled.csv", "delay_supplies_missing.csv"])
+def test_post_fails_without_both_supplies(tmp_path, name):
+    (tmp_path / "delays.csv").write_text((CASES / name).read_text())
+    result = run_post(tmp_path)
+    print("post said", result.stderr.strip())
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_steps_take_the_smaller_neighbour():
+    # code 10 sits 0.6 ns above code 9 and 1.4 ns below code 11
+    delays = list(EVEN)
+    delays[10] = 14.6
+    steps = code_steps(delays)
+    assert steps[0] == pytest.approx(1.0)
+    assert steps[9] == pytest.approx(0.6)
+    assert steps[10] == pytest.approx(0.6)
+    assert steps[11] == pytest.approx(1.0)
+    assert steps[15] == pytest.approx(1.0)
+
+
+def test_pull_of_known_table():
+    # code 3 pulls furthest in ns (0.35), code 10 furthest in half steps (0.25 of a 0.6 ns step)
+    table, pull = pull_for_run(CASES / "delay_supplies.csv")
+    print("known pull", pull)
+    assert table["delay_ns"][10] == pytest.approx(14.6)
+    assert (pull.half_steps_code, pull.pull_code) == (10, 3)
+    assert pull.half_steps == pytest.approx(0.25 / 0.3)
+    assert pull.pull_ns == pytest.approx(0.35)
+
+
+def pulls_at(values):
+    low = list(EVEN)
+    high = [delay + values.get(code, 0.1) for code, delay in enumerate(EVEN)]
+    return supply_pull(EVEN, low, high)
+
+
+def test_worst_pull_in_both_orders():
+    # 0.4 ns at code 2 against 0.3 ns at code 12, then the other way round
+    first = pulls_at({2: 0.4, 12: 0.3})
+    second = pulls_at({2: 0.3, 12: 0.4})
+    assert (first.pull_code, first.half_steps_code) == (2, 2)
+    assert (second.pull_code, second.half_steps_code) == (12, 12)
+    for pull in (first, second):
+        assert pull.pull_ns == pytest.approx(0.4)
+        assert pull.half_steps == pytest.approx(0.8)
+
+
+def test_pull_toward_the_low_supply_counts():
+    # a delay that shortens by 0.45 ns outweighs one that lengthens by 0.3 ns, in both orders
+    first = pulls_at({4: -0.45, 9: 0.3})
+    second = pulls_at({4: 0.3, 9: -0.45})
+    assert (first.pull_code, second.pull_code) == (4, 9)
+    assert first.pull_ns == pytest.approx(0.45) and second.pull_ns == pytest.approx(0.45)
+    assert first.half_steps == pytest.approx(0.9) and second.half_steps == pytest.approx(0.9)
+
+
+def test_pull_needs_a_rising_line():
+    with pytest.raises(DelayTableError, match="falls"):
+        supply_pull(list(reversed(EVEN)), EVEN, EVEN)
+
+
+def test_pull_needs_every_code():
+    with pytest.raises(DelayTableError, match="high supply"):
+        supply_pull(EVEN, EVEN, EVEN[:15])
+
+
+@pytest.mark.parametrize("name", ["delay_supplies_garbled.csv", "delay_supplies_missing.csv", "delay_known.csv"])
+def test_bad_supply_table_fails(name):
+    print("reading", name)
+    with pytest.raises(DelayTableError):
+        pull_for_run(CASES / name)
