@@ -6,19 +6,19 @@
 
 * cross-coupled pair
 XMP outp outn src vss sky130_fd_pr__nfet_01v8_lvt w={wpair} l={lpair} nf={nfpair}
-+ as={0.29*wpair/nfpair*(nfpair/2+1)} ad={0.29*wpair/2} ps={2*(wpair/nfpair+0.29)*(nfpair/2+1)} pd={(wpair/nfpair+0.29)*nfpair} $ sets gm near 1.6x critical at full tail
++ as={0.29*wpair/nfpair*(nfpair/2+1)} ad={0.29*wpair/2} ps={2*(wpair/nfpair+0.29)*(nfpair/2+1)} pd={(wpair/nfpair+0.29)*nfpair} $ a weak stage 1 grows slowly near critical, which narrows its noise bandwidth
 XMN outn outp src vss sky130_fd_pr__nfet_01v8_lvt w={wpair} l={lpair} nf={nfpair}
 + as={0.29*wpair/nfpair*(nfpair/2+1)} ad={0.29*wpair/2} ps={2*(wpair/nfpair+0.29)*(nfpair/2+1)} pd={(wpair/nfpair+0.29)*nfpair} $ matched to XMP
-Csrc src vss 5f $ wire load
 
 * tail mirror and quench switch
+* The switch's drop degenerates the mirror, so the tail current creeps up
+* while the ramp settles and stays below the mirror ratio when it has.
 XMD ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 10 uA reference at about 0.2 V overdrive
 XMT src ib mid vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.5 nf={nftail}
-+ as={0.29*wtail/nftail*(nftail/2+1)} ad={0.29*wtail/2} ps={2*(wtail/nftail+0.29)*(nftail/2+1)} pd={(wtail/nftail+0.29)*nftail} $ tail current wtail/1 times ib, L 0.5 for leakage
++ as={0.29*wtail/nftail*(nftail/2+1)} ad={0.29*wtail/2} ps={2*(wtail/nftail+0.29)*(nftail/2+1)} pd={(wtail/nftail+0.29)*nftail} $ L 0.5 for leakage
 XMS mid ramp vss vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 nf={nfswitch}
-+ as={0.29*wswitch/nfswitch*(nfswitch/2+1)} ad={0.29*wswitch/2} ps={2*(wswitch/nfswitch+0.29)*(nfswitch/2+1)} pd={(wswitch/nfswitch+0.29)*nfswitch} $ under 40 mV drop at 2 mA
-Cmid mid vss 5f $ wire load
++ as={0.29*wswitch/nfswitch*(nfswitch/2+1)} ad={0.29*wswitch/2} ps={2*(wswitch/nfswitch+0.29)*(nfswitch/2+1)} pd={(wswitch/nfswitch+0.29)*nfswitch} $ second off device below the tail in power-down
 XCB ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the mirror gate against the switch kick
 XMC ib bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
 + as=0.15 ad=0.15 ps=1.58 pd=1.58 $ clamps the mirror in power-down
@@ -26,30 +26,36 @@ XMC ib bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
 * quench ramp
 XRR q ramp vss sky130_fd_pr__res_high_po w=0.35 l={lramp} $ with XCR sets how slowly the tail turns on
 XCR ramp vss sky130_fd_pr__cap_mim_m3_1 w={wcramp} l={wcramp} $ ramp capacitor
-Cq q vss 2f $ wire load
 
 * tank capacitor
-XCF outp outn sky130_fd_pr__cap_mim_m3_1 w={cfix} l={cfix} $ about 1.1 pF a side with the bank at code 3
-Cwp outp vss 10f $ wire load
-Cwn outn vss 10f $ wire load
+XCF outp outn sky130_fd_pr__cap_mim_m3_1 w={cfix} l={cfix} $ centres code 3 on 2.44 GHz at tt
+
+* bank plate bias
+* Off plates sit at mid-rail, so the tank swing around vdd never puts much
+* more than vdd across a bank device or forward-biases a plate junction.
+XPM mtop bias_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ as=0.12 ad=0.12 ps=1.42 pd=1.42 $ opens the divider in power-down
+XRM1 mtop plate_mid vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 42 k, divider draws about 20 uA
+XRM2 plate_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ matches XRM1
+XCM plate_mid vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ holds mid-rail against plate kicks
 
 * tuning bank
-Xb0 vdd vss outp outn c0 pq_bank_unit wc=5.4 wl=5.4 ws=8 nfs=2 $ about 2.7 % step near 2.44 GHz
-Xb1 vdd vss outp outn c1 pq_bank_unit wc=5.4 wl=12.4 ws=16 nfs=4 $ 2.3 units, evens the steps against the binary bend
-Xb2 vdd vss outp outn c2 pq_bank_unit wc=11.6 wl=11.6 ws=32 nfs=8 $ 4.6 units
+Xb0 vdd vss outp outn c0 plate_mid pq_bank_unit wc=5.4 wl=5.4 ws=12 nfs=2 $ about 3 % step near 2.44 GHz
+Xb1 vdd vss outp outn c1 plate_mid pq_bank_unit wc=5.4 wl=12.4 ws=24 nfs=4 $ 2.3 units, evens the steps against the binary bend
+Xb2 vdd vss outp outn c2 plate_mid pq_bank_unit wc=11.6 wl=11.6 ws=48 nfs=8 $ 4.6 units
 .ends pq_osc
 
-.subckt pq_bank_unit vdd vss outp outn on wc=6 wl=6 ws=8 nfs=2
+.subckt pq_bank_unit vdd vss outp outn on plate_mid wc=6 wl=6 ws=8 nfs=2
 XCP outp a sky130_fd_pr__cap_mim_m3_1 w={wc} l={wl} $ unit in series with its twin
 XCN outn b sky130_fd_pr__cap_mim_m3_1 w={wc} l={wl}
 XMS a on b vss sky130_fd_pr__nfet_01v8 w={ws} l=0.15 nf={nfs}
-+ as={0.29*ws/nfs*(nfs/2+1)} ad={0.29*ws/2} ps={2*(ws/nfs+0.29)*(nfs/2+1)} pd={(ws/nfs+0.29)*nfs} $ keeps the unit Q above 50
++ as={0.29*ws/nfs*(nfs/2+1)} ad={0.29*ws/2} ps={2*(ws/nfs+0.29)*(nfs/2+1)} pd={(ws/nfs+0.29)*nfs} $ 6 um fingers, wider than this adds off-state capacitance faster than it raises Q
 XMA a on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + as=0.12 ad=0.12 ps=1.42 pd=1.42 $ sets the plates to vss when on
 XMB b on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPA a on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-+ as=0.12 ad=0.12 ps=1.42 pd=1.42 $ reverse-biases the off switch
-XPB b on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XPA a on plate_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2
++ as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull to mid-rail when off, long L keeps the plate loss low
+XPB b on plate_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2
 + as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends pq_bank_unit
