@@ -1,25 +1,45 @@
 # pirquench
 
 CONFIG  := signoff/pirquench.toml
+CONFIGS := signoff/pirquench.toml signoff/core.toml
+CORE_GDS := build/layout/pq_core.gds
+CORE_NET := build/extracted/pq_core_merged.spice
 CORNERS := tt_1v80_25 ss_1v62_m40 ff_1v98_105
 CORNER  ?= tt_1v80_25
 PIN     ?= -50
 PERIODS ?= 25
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 
 include mk/sequencer.mk
 
-.PHONY: all build sim trim test unit blocks wakeup-phases model layout datasheet clean check-corner check-pin
+.PHONY: all build sim trim test unit blocks wakeup-phases crossings model layout datasheet clean check-corner check-pin
 
 all: build
 
-# Install the pinned Python packages once
+# Install the pinned Python packages into the project's own environment
 build/.requirements: requirements.txt
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@echo "build: Python environment in $(VENV)"
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-build: build/.requirements synth cosim
+build: build/.requirements synth cosim $(CORE_GDS) $(CORE_NET)
+
+# Draw the core
+$(CORE_GDS): layout/pq_core.tcl
+	@mkdir -p build/layout
+	@echo "layout: drawing pq_core with Magic"
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pq_core.tcl
+
+# Extract the core and merge its fingers
+# Magic writes every finger as its own device, which triples the time of a
+# receiver transient, so parallel fingers are merged back into nf devices.
+$(CORE_NET): $(CORE_GDS) cells/pq_core.spice cells/pq_osc.spice scripts/merge_fingers.py
+	@echo "layout: extracting pq_core"
+	signoff extract signoff/core.toml pq_core
+	python3 scripts/merge_fingers.py build/extracted/pq_core.spice $@
 
 # Check the user's corner and input power before anything runs
 check-corner:
@@ -27,7 +47,7 @@ check-corner:
 	  *) echo "error: unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
 
 check-pin:
-	@$(PYTHON) scripts/check_pin.py '$(PIN)'
+	@python3 scripts/check_pin.py '$(PIN)'
 
 # Run the whole receiver at one corner and input power
 sim: check-corner check-pin build
@@ -50,13 +70,29 @@ blocks: check-corner build
 	signoff sim $(CONFIG) tank core growth coupled detector inject inject_noise --corner $(CORNER) \
 	  --out build/blocks/$(CORNER)
 
+# Run each block's shortest bench at the crossings of the supply, temperature
+# and passive ranges, outside CI
+crossings: build
+	@echo "crossings: signoff run crossings/pirquench_crossings.toml, about 15 minutes on 8 cores"
+	signoff run crossings/pirquench_crossings.toml
+
 unit: build/.requirements
 	$(PYTHON) -m pytest -q tests
 
+# Sign off every configuration, and fail if any run fails
 test: build unit sequencer-test
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "test: signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
-model layout datasheet:
+# Draw the core, sign it off and render its picture
+layout: build
+	@mkdir -p doc
+	signoff run signoff/core.toml
+	$(PYTHON_EXE) layout/render.py build/layout/pq_core.gds doc/pq_core_layout.png
+
+model datasheet:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 2
 
 clean:

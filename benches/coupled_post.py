@@ -19,7 +19,7 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"coupled_post: {error}", file=sys.stderr)
         return 1
-    print("coupled: schematic, -60 dBm, last quench period")
+    print("coupled: -60 dBm, last quench period")
 
     # print each part on its own, so one failure does not hide the other
     status = 0

@@ -9,10 +9,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from pirquench.measure import (MeasureError, post_main, load_wrdata, log_slope, on_phases,  # noqa: E402
                                peak_in_phases, period_means, rising_edges)
 
-# Carrier schedule of benches/detect.sp
+# Carrier schedule of benches/detect.spi
 PERIOD = 100e-9
-OFF_START, LOW_START, HIGH_START = 0.57e-6, 1.17e-6, 1.77e-6
-PERIODS = 6
+OFF_START, LOW_START, HIGH_START = 0.47e-6, 0.97e-6, 1.47e-6
+PERIODS = 5
 LOW_DBM, HIGH_DBM = -60.0, -40.0
 FIRST_QUENCH = (0.2e-6, 0.32e-6)
 
@@ -22,7 +22,8 @@ STAGE2 = "v(xdut.xanalog.out2p)-v(xdut.xanalog.out2n)"
 GATE = "v(xdut.q1)"
 
 
-def figures(path, vdd):
+def figures(path, vdd, short=False):
+    """Contrast, slope and swing; short runs end after the -60 dBm section."""
     wave = load_wrdata(path, [RAW, STAGE1, STAGE2, GATE])
     time = wave["time"]
 
@@ -32,26 +33,31 @@ def figures(path, vdd):
         raise MeasureError("first quench outside the bench schedule")
 
     # average det_raw over whole periods of each section
+    starts = (OFF_START, LOW_START) if short else (OFF_START, LOW_START, HIGH_START)
     levels = [float(period_means(time, wave[RAW], start, PERIOD, PERIODS).mean())
-              for start in (OFF_START, LOW_START, HIGH_START)]
+              for start in starts]
 
     # peak of each stage in every -60 dBm on-phase
     phases = on_phases(time, wave[GATE], vdd / 2, LOW_START, HIGH_START)
     swing1 = peak_in_phases(time, wave[STAGE1], phases).min()
     swing2 = peak_in_phases(time, wave[STAGE2], phases).min()
 
-    return {
+    result = {
         "level_off_v": levels[0],
         "level_60_v": levels[1],
-        "level_40_v": levels[2],
         "contrast_mv": 1e3 * (levels[1] - levels[0]),
-        "slope_mv_db": 1e3 * log_slope(levels[1], levels[2], LOW_DBM, HIGH_DBM),
         "swing1_mv": 1e3 * swing1,
         "swing2_mv": 1e3 * swing2,
         "swing_mv": 1e3 * min(swing1, swing2),
     }
+    if not short:
+        result["level_40_v"] = levels[2]
+        result["slope_mv_db"] = 1e3 * log_slope(levels[1], levels[2], LOW_DBM, HIGH_DBM)
+    return result
 
 
 if __name__ == "__main__":
-    sys.exit(post_main("detect", "detect.txt", figures,
-                       "schematic, device noise absent in transient, input noise source only"))
+    short = "--short" in sys.argv[1:]
+    sys.exit(post_main("detect", "detect.txt", lambda path, vdd: figures(path, vdd, short),
+                       "device noise absent in transient, input and tank-2 noise sources "
+                       "sized by .noise"))

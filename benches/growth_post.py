@@ -20,7 +20,7 @@ def main():
         return 1
 
     # print what was read, then what was not
-    print("growth: schematic, stage 2 held off, -60 dBm, last quench period")
+    print("growth: stage 2 held off, -60 dBm, last quench period")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for problem in problems:

@@ -62,4 +62,4 @@ def figures(path, vdd):
 
 if __name__ == "__main__":
     sys.exit(post_main("rx", "rx.txt", figures,
-                       "schematic, no input noise"))
+                       "no input noise sources"))

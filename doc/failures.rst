@@ -73,3 +73,40 @@ The MIM corners move the tank by -5.6 % (ss_1v62_m40) and +6.3 %
 code 7, which make trim refuses. The bank weights are now 1, 2.3 and 4.6 with
 a larger unit, which gives codes 1, 3 and 6 at ss, tt and ff but a largest
 step of 3.1 % at code 0.
+
+Stage 1 at 1.5 times critical everywhere
+----------------------------------------
+The first cut's stage 1 reaches only 1.25 times critical at ff_1v98_105 with
+1.62 V (startup bench), against the 1.5 that the start-up budget asks at
+every corner and crossing. Three ways of raising it were tried at tt_1v80_25
+with both noise sources in the detect bench (schematic, one seed):
+
+1. A 12 um pair with a 63 um quench switch and a matched switch in the
+   mirror's diode leg. Stage 1 sat at 1.59 to 2.15 times critical over the
+   corners and crossings, and its tail followed the mirror within 6 %. The
+   -60 dBm contrast fell to 4 to 9 mV and the log slope to 0.15 to 0.27
+   mV/dB over delay codes 1 to 9, because the stronger stage crosses
+   critical quickly, widens its noise bandwidth and saturates the -40 dBm
+   case early.
+2. The same pair with its tail quenched at the mirror gate through a 7 to
+   10 ns res_high_po ramp, which holds the growth near 0.25/ns. Contrast
+   was 9.7 to 11.3 mV and the slope 0.12 to 0.32 mV/dB.
+3. A 9 um pair with an 8 um switch and its diode-leg copy, so the tail
+   follows the mirror within 8 % over the corners and supplies. Stage 1
+   reached 1.32 to 1.33 times critical at the hot 1.62 V crossings. detect
+   at ff with 1.62 V met both rows (11.9 mV, 0.57 mV/dB), but at tt the
+   slope stayed at 0.29 to 0.44 mV/dB over codes 1 to 6.
+
+The first cut's stage 1 is kept. It meets the rows at the three corners, and
+with the full noise sources its slope at tt is 0.90 to 1.0 mV/dB at codes 2
+to 4. The contrast and slope depend on stage 1's tuning as much as on its
+strength: moving tank 1 by 2 % with the same circuit took the contrast from
+13 mV to 2 mV, because the carrier then falls outside the narrow
+regenerative bandwidth that a slow stage 1 gives.
+
+Stage-2 noise lowers the contrast
+---------------------------------
+With a second noise source into tank 2, sized from a .noise run of tank 2
+with its pair at the critical tail current, the -60 dBm contrast of attempt
+1 above fell from 9.0 to 3.6 mV at tt. The carrier-off level then rests on
+both sources, and make trim sweeps the delay with both in place.

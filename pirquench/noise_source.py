@@ -1,4 +1,4 @@
-"""Input noise source for transient benches."""
+"""Noise sources for transient benches."""
 
 import math
 import os
@@ -9,6 +9,12 @@ from pathlib import Path
 CARRIER_HZ = 2.44e9
 STEP_S = 0.2e-9
 FIGURE = "vn_in_nv"
+
+# Step of the detect bench's sources, kept off the clock's 0.1 ns grid
+BENCH_STEP_S = 0.1937e-9
+
+# Transconductance of the G element that turns the tank-2 source into a current
+TANK2_SIEMENS = 1e-3
 
 
 def hold_gain(step_s, freq_hz):
@@ -36,6 +42,39 @@ def trrandom_spec(sigma_v, step_s=STEP_S):
     return f"trrandom(2 {step_s * 1e9:g}n 0 {sigma_v * 1e6:.4g}u 0)"
 
 
+def critical_density(off, on, margin):
+    """Noise density with the pair at its critical tail current.
+
+    off and on are densities with the tail off and fully on, margin the pair's
+    negative conductance over the tank's at full tail. The pair's noise power
+    follows its gm, which is 1/margin of the full-tail value at critical.
+    """
+    for name, value in (("off", off), ("on", on), ("margin", margin)):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be a positive number, got {value!r}")
+    if margin <= 1:
+        raise ValueError(f"margin {margin:g} is not above 1, so the pair never regenerates")
+    if on < off:
+        raise ValueError(f"the tail-on density {on:g} is below the tail-off {off:g}")
+    return math.sqrt(off**2 + (on**2 - off**2) / margin)
+
+
+def start_sources(text):
+    """Sigmas of the input and tank-2 sources from a noise bench log."""
+    figures = {name: read_figure(text, name) for name in
+               ("input_off_nv", "input_on_nv", "margin1", "tank2_off_pa", "tank2_on_pa", "margin2")}
+    input_density = critical_density(figures["input_off_nv"] * 1e-9, figures["input_on_nv"] * 1e-9,
+                                     figures["margin1"])
+    tank2_density = critical_density(figures["tank2_off_pa"] * 1e-12, figures["tank2_on_pa"] * 1e-12,
+                                     figures["margin2"])
+    return {
+        "input_density": input_density,
+        "tank2_density": tank2_density,
+        "input_sigma": trrandom_sigma(input_density, BENCH_STEP_S),
+        "tank2_sigma": trrandom_sigma(tank2_density, BENCH_STEP_S) / TANK2_SIEMENS,
+    }
+
+
 def read_figure(text, name=FIGURE):
     """Last value printed as 'name = number' in an ngspice log."""
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S*)\s*$", re.MULTILINE)
@@ -51,8 +90,32 @@ def read_figure(text, name=FIGURE):
     return value
 
 
+def main_start(log):
+    """Print both sources' sizes from the noise bench."""
+    print(f"noise_source: reading the noise bench from {log}")
+    try:
+        sizes = start_sources(Path(log).read_text())
+    except (OSError, ValueError) as error:
+        print(f"noise_source: {error}", file=sys.stderr)
+        return 1
+    print(f"input_density_nv = {sizes['input_density'] * 1e9:.4g}")
+    print(f"tank2_density_pa = {sizes['tank2_density'] * 1e12:.4g}")
+    print(f"input_sigma_uv = {sizes['input_sigma'] * 1e6:.4g}")
+    print(f"tank2_sigma_uv = {sizes['tank2_sigma'] * 1e6:.4g}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+
+    # Size both sources at regeneration start
+    if argv and argv[0] == "start":
+        if len(argv) > 1:
+            return main_start(argv[1])
+        if "SIGNOFF_DIR" not in os.environ:
+            print("noise_source: give a run.log or set SIGNOFF_DIR", file=sys.stderr)
+            return 2
+        return main_start(Path(os.environ["SIGNOFF_DIR"]) / "run.log")
 
     # Find the noise run's log
     if argv:

@@ -30,11 +30,15 @@ def write_wave(path, columns):
     return path
 
 
-def detect_wave(tmp_path, amplitude1, amplitude2, first=0.3e-6):
-    time = np.arange(0, 2.4e-6, STEP)
+def detect_wave(tmp_path, amplitude1, amplitude2, first=0.3e-6, stop=1.98e-6, weak_phase=None):
+    time = np.arange(0, stop, STEP)
     gate = quench_gate(time, first)
-    raw = np.where(time < 1.17e-6, 1.00, np.where(time < 1.77e-6, 1.01, 1.03))
+    raw = np.where(time < 0.97e-6, 1.00, np.where(time < 1.47e-6, 1.01, 1.03))
     carrier = np.sin(2 * np.pi * 2.44e9 * time) * (gate > 0)
+    if weak_phase is not None:
+        # one -60 dBm on-phase at a fifth of the amplitude
+        start = first + weak_phase * 100e-9
+        carrier = np.where((time >= start) & (time < start + 40e-9), 0.2 * carrier, carrier)
     return write_wave(tmp_path / "detect.txt", {
         "time": time,
         detect_post.RAW: raw,
@@ -57,22 +61,52 @@ def test_detect_swing_takes_the_weaker_stage(tmp_path, first, second):
     assert result["swing1_mv"] == pytest.approx(1e3 * first, abs=2)
 
 
+def test_detect_short_run_gives_contrast_without_slope(tmp_path):
+    result = detect_post.figures(detect_wave(tmp_path, 0.5, 0.7, stop=1.48e-6), VDD, short=True)
+    assert result["contrast_mv"] == pytest.approx(10.0, abs=0.01)
+    assert "slope_mv_db" not in result
+
+
+def test_detect_full_figures_need_the_minus_40_section(tmp_path):
+    with pytest.raises(MeasureError):
+        detect_post.figures(detect_wave(tmp_path, 0.5, 0.7, stop=1.48e-6), VDD)
+
+
+@pytest.mark.parametrize("phase", [7, 11])
+def test_detect_swing_sees_one_weak_minus_60_phase(tmp_path, phase):
+    # On-phases 7 to 11 after the first quench lie in the -60 dBm section
+    result = detect_post.figures(detect_wave(tmp_path, 0.5, 0.7, weak_phase=phase), VDD)
+    assert result["swing_mv"] == pytest.approx(100, abs=2)
+
+
+@pytest.mark.parametrize("phase", [5, 12])
+def test_detect_swing_ignores_phases_outside_minus_60(tmp_path, phase):
+    result = detect_post.figures(detect_wave(tmp_path, 0.5, 0.7, weak_phase=phase), VDD)
+    assert result["swing_mv"] == pytest.approx(500, abs=2)
+
+
 def test_detect_schedule_mismatch_fails(tmp_path):
     with pytest.raises(MeasureError):
         detect_post.figures(detect_wave(tmp_path, 0.5, 0.7, first=0.5e-6), VDD)
 
 
-def rx_wave(tmp_path, tau=400e-9, first=0.3e-6, periods=32, enable=5e-9):
+def rx_wave(tmp_path, tau=400e-9, first=0.3e-6, periods=32, enable=5e-9, fall=0.0,
+            early_current=-2e-3):
     time = np.arange(0, enable + periods * 100e-9, 0.1e-9)
     gate = quench_gate(time, first)
     rise = np.where(time > first, 1 - np.exp(-(time - first) / tau), 0.0)
-    out = 1.15 + 0.05 * rise
+    # settle from the power-down level, fast, before the first quench
+    settle = np.where(time > enable, np.exp(-(time - enable) / 30e-9), 1.0)
+    out = 1.15 + 0.05 * rise + fall * settle
+    # a larger supply current in all but the last ten periods
+    stop = time[-1]
+    supply = np.where(time < stop - 10.5 * 100e-9, early_current, -2e-3)
     return write_wave(tmp_path / "rx.txt", {
         "time": time,
         rx_post.ENABLE: np.where(time > enable, VDD, 0.0),
         rx_post.OUT: out,
         rx_post.GATE: gate,
-        rx_post.SUPPLY: np.full_like(time, -2e-3),
+        rx_post.SUPPLY: supply,
     })
 
 
@@ -82,6 +116,20 @@ def test_rx_wakeup_and_power(tmp_path):
     assert result["wakeup_us"] == pytest.approx(expected, abs=0.01)
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-6)
     assert result["det_rise_mv"] == pytest.approx(50, abs=0.5)
+
+
+def test_rx_reference_follows_the_fall_before_the_first_quench(tmp_path):
+    # det_out falls 0.25 V from its power-down level before the first quench
+    result = rx_post.figures(rx_wave(tmp_path, fall=0.25), VDD)
+    expected = 0.3 + math.log(20) * 0.4 - 0.005
+    assert result["det_rise_mv"] == pytest.approx(50, abs=0.5)
+    assert result["wakeup_us"] == pytest.approx(expected, abs=0.01)
+
+
+def test_rx_power_takes_the_last_periods_only(tmp_path):
+    result = rx_post.figures(rx_wave(tmp_path, early_current=-5e-3), VDD)
+    assert result["idd_ma"] == pytest.approx(2.0, rel=1e-3)
+    assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
 
 
 def test_rx_wakeup_counts_from_the_enable_edge(tmp_path):

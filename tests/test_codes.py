@@ -2,6 +2,7 @@
 
 import pytest
 
+from pirquench import codes
 from pirquench.codes import CodeError, read_codes, spice_text, write_codes
 
 GOOD = """corner,tank1_code,tank2_code,delay_code,best_delay_ns
@@ -43,3 +44,17 @@ def test_bad_tables_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(CodeError):
         read_codes(path)
+
+
+def test_noise_text_orders_the_corners():
+    sizes = {"tt_1v80_25": {"input_sigma": 255e-6, "tank2_sigma": 522e-6},
+             "ss_1v62_m40": {"input_sigma": 210e-6, "tank2_sigma": 448e-6},
+             "ff_1v98_105": {"input_sigma": 321e-6, "tank2_sigma": 625e-6}}
+    text = codes.noise_text(sizes)
+    assert ".param input_sigma={corner_index == 0 ? 255u : corner_index == 1 ? 210u : 321u}" in text
+    assert ".param tank2_sigma={corner_index == 0 ? 522u : corner_index == 1 ? 448u : 625u}" in text
+
+
+def test_noise_text_needs_every_corner():
+    with pytest.raises(KeyError):
+        codes.noise_text({"tt_1v80_25": {"input_sigma": 1e-4, "tank2_sigma": 1e-4}})

@@ -157,3 +157,15 @@ def test_final_value_of_settled_or_ringing_output():
     assert final_value(ringing) == pytest.approx(ringing[-1])
     with pytest.raises(MeasureError):
         final_value([0.1, 0.2, 0.3])
+
+
+@pytest.mark.parametrize("start, stop, expected", [
+    (2.0, 5.01, 1),     # phase wholly inside, touching the start
+    (2.01, 10.0, 0),    # phase rises before the window starts
+    (0.0, 4.99, 0),     # phase falls after the window stops
+    (0.0, 10.0, 1),
+])
+def test_on_phases_keeps_only_whole_phases(start, stop, expected):
+    time = np.linspace(0, 10, 1001)
+    value = np.where((time > 2) & (time < 5), 1.0, 0.0)
+    assert len(on_phases(time, value, 0.5, start, stop)) == expected

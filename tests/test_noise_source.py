@@ -91,3 +91,54 @@ def test_bad_logs_fail(name):
     assert noise_source.main([str(CASES / name)]) == 1
     with pytest.raises((ValueError, OSError)):
         noise_source.read_figure((CASES / name).read_text())
+
+
+def test_critical_density_known_answer():
+    # Expect sqrt(9 + 16/2) for 3 off, 5 on and a margin of 2
+    assert noise_source.critical_density(3.0, 5.0, 2.0) == pytest.approx(math.sqrt(17))
+
+
+def test_critical_density_falls_with_margin():
+    weak = noise_source.critical_density(3.0, 5.0, 1.25)
+    strong = noise_source.critical_density(3.0, 5.0, 2.5)
+    assert strong < weak
+    assert weak == pytest.approx(math.sqrt(9 + 16 / 1.25))
+
+
+def test_critical_density_keeps_the_tank_noise_without_a_pair():
+    assert noise_source.critical_density(4.0, 4.0, 3.0) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("off, on, margin", [
+    (3.0, 5.0, 1.0),
+    (3.0, 5.0, 0.8),
+    (5.0, 3.0, 2.0),
+    (0.0, 5.0, 2.0),
+    (3.0, float("nan"), 2.0),
+])
+def test_critical_density_refuses_bad_input(off, on, margin):
+    with pytest.raises(ValueError):
+        noise_source.critical_density(off, on, margin)
+
+
+def test_start_sources_from_a_noise_log():
+    sizes = noise_source.start_sources((CASES / "noise_start_tt.log").read_text())
+    print({name: f"{value:.4g}" for name, value in sizes.items()})
+    assert sizes["input_density"] == pytest.approx(
+        math.sqrt(2.9663**2 + (3.7227**2 - 2.9663**2) / 1.9911) * 1e-9, rel=1e-3)
+    assert sizes["tank2_density"] == pytest.approx(
+        math.sqrt(4.449**2 + (9.7367**2 - 4.449**2) / 2.7026) * 1e-12, rel=1e-3)
+    assert sizes["input_sigma"] == pytest.approx(
+        noise_source.trrandom_sigma(sizes["input_density"], 0.1937e-9))
+    assert sizes["tank2_sigma"] == pytest.approx(
+        noise_source.trrandom_sigma(sizes["tank2_density"], 0.1937e-9) * 1e3)
+
+
+@pytest.mark.parametrize("name", ["noise_start_missing.log", "noise_start_garbled.log"])
+def test_start_sources_refuses_a_broken_log(name):
+    with pytest.raises(ValueError):
+        noise_source.start_sources((CASES / name).read_text())
+
+
+def test_start_main_fails_on_a_missing_log(tmp_path):
+    assert noise_source.main(["start", str(tmp_path / "run.log")]) == 1

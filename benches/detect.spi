@@ -1,0 +1,20 @@
+* pirquench detect harness
+.include $ROOT/benches/radio.spi
+
+* carrier: off, then -60 dBm, then -40 dBm, switched in the quench-off gap
+.param tswitch1=0.97u tswitch2=1.47u
+.param emf60={2*sqrt(100*1e-9)} emf40={2*sqrt(100*1e-7)}
+brf carrier 0 v={(time < tswitch1 ? 0 : time < tswitch2 ? emf60 : emf40)*sin(2*3.14159265358979*2.44e9*time)}
+
+* noise at regeneration start, from the noise bench
+* The transient's devices are silent, so these two sources alone set the
+* carrier-off level. Their steps are kept off the clock's 0.1 ns grid, because
+* noise steps that land on the clock and enable breakpoints stop the transient
+* with "timestep too small". Both share one step, so they add no breakpoints.
+.include $ROOT/trim/noise.spice
+vnoise carrier noisy trrandom(2 0.1937n 0.0113n {input_sigma} 0)
+rsource noisy rf_in 50
+vnoise2 tank2_drive 0 trrandom(2 0.1937n 0.0113n {tank2_sigma} 0)
+gnoise2 xdut.xanalog.out2p xdut.xanalog.out2n tank2_drive 0 1m
+
+.save v(xdut.xanalog.det_raw) v(xdut.xanalog.out1p) v(xdut.xanalog.out1n) v(xdut.xanalog.out2p) v(xdut.xanalog.out2n) v(xdut.q1) i(vdd)
