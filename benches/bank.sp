@@ -67,10 +67,10 @@ foreach code 0 7
   alterparam code=$code
   reset
   tran 20p 110n 80n 20p
-  let va = v(xana.xcore.x1.xb0.a)
-  let vb = v(xana.xcore.x1.xb0.b)
+  let va = v(xana.xcore.x1_xb0_a)
+  let vb = v(xana.xcore.x1_xb0_b)
   let vg = v(t1c0)
-  let vm = v(xana.xcore.x1.plate_mid)
+  let vm = v(xana.xcore.x1_plate_mid)
   let vs = v(vdd)
   let spread = vecmax(abs(va-vg))
   if spread > $worst
@@ -128,10 +128,10 @@ foreach code 0 7
   if edge > $plate_high
     set plate_high = $&edge
   end
-  let va = v(xana.xcore.x1.xb1.a)
-  let vb = v(xana.xcore.x1.xb1.b)
+  let va = v(xana.xcore.x1_xb1_a)
+  let vb = v(xana.xcore.x1_xb1_b)
   let vg = v(t1c1)
-  let vm = v(xana.xcore.x1.plate_mid)
+  let vm = v(xana.xcore.x1_plate_mid)
   let vs = v(vdd)
   let spread = vecmax(abs(va-vg))
   if spread > $worst
@@ -189,10 +189,10 @@ foreach code 0 7
   if edge > $plate_high
     set plate_high = $&edge
   end
-  let va = v(xana.xcore.x1.xb2.a)
-  let vb = v(xana.xcore.x1.xb2.b)
+  let va = v(xana.xcore.x1_xb2_a)
+  let vb = v(xana.xcore.x1_xb2_b)
   let vg = v(t1c2)
-  let vm = v(xana.xcore.x1.plate_mid)
+  let vm = v(xana.xcore.x1_plate_mid)
   let vs = v(vdd)
   let spread = vecmax(abs(va-vg))
   if spread > $worst
@@ -250,10 +250,10 @@ foreach code 0 7
   if edge > $plate_high
     set plate_high = $&edge
   end
-  let va = v(xana.xcore.x2.xb0.a)
-  let vb = v(xana.xcore.x2.xb0.b)
+  let va = v(xana.xcore.x2_xb0_a)
+  let vb = v(xana.xcore.x2_xb0_b)
   let vg = v(t2c0)
-  let vm = v(xana.xcore.x2.plate_mid)
+  let vm = v(xana.xcore.x2_plate_mid)
   let vs = v(vdd)
   let spread = vecmax(abs(va-vg))
   if spread > $worst
@@ -311,10 +311,10 @@ foreach code 0 7
   if edge > $plate_high
     set plate_high = $&edge
   end
-  let va = v(xana.xcore.x2.xb1.a)
-  let vb = v(xana.xcore.x2.xb1.b)
+  let va = v(xana.xcore.x2_xb1_a)
+  let vb = v(xana.xcore.x2_xb1_b)
   let vg = v(t2c1)
-  let vm = v(xana.xcore.x2.plate_mid)
+  let vm = v(xana.xcore.x2_plate_mid)
   let vs = v(vdd)
   let spread = vecmax(abs(va-vg))
   if spread > $worst
@@ -372,10 +372,10 @@ foreach code 0 7
   if edge > $plate_high
     set plate_high = $&edge
   end
-  let va = v(xana.xcore.x2.xb2.a)
-  let vb = v(xana.xcore.x2.xb2.b)
+  let va = v(xana.xcore.x2_xb2_a)
+  let vb = v(xana.xcore.x2_xb2_b)
   let vg = v(t2c2)
-  let vm = v(xana.xcore.x2.plate_mid)
+  let vm = v(xana.xcore.x2_plate_mid)
   let vs = v(vdd)
   let spread = vecmax(abs(va-vg))
   if spread > $worst
@@ -434,7 +434,7 @@ foreach code 0 7
     set plate_high = $&edge
   end
 end
-echo "bank: stage 2 bank at 2.44 GHz, both stages at full swing for the stress"
+echo "bank: stage 2 bank at 2.44 GHz, both stages at full swing for the stress, extracted core node names"
 echo "q_unit1 = $q_unit1"
 echo "q_unit2 = $q_unit2"
 echo "q_unit4 = $q_unit4"

@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from pirquench.codes import CORNERS
 from pirquench.delay_codes import DelayTableError, pull_for_run, span_for_run
 
 
@@ -16,6 +17,15 @@ def main():
     if not run_dir:
         print("error: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
+
+    # A crossing uses the recorded codes of its process corner
+    if corner not in CORNERS and "SIGNOFF_CORNER_INDEX" in os.environ:
+        try:
+            corner = CORNERS[int(os.environ["SIGNOFF_CORNER_INDEX"])]
+        except (ValueError, IndexError):
+            print(f"error: corner_index {os.environ['SIGNOFF_CORNER_INDEX']!r} names no trim corner",
+                  file=sys.stderr)
+            return 1
 
     # read the run's delays, the recorded best delay and the supply pull
     delays_path = Path(run_dir) / "delays.csv"

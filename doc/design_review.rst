@@ -3,10 +3,12 @@ Design review
 
 The architecture was reviewed before any circuit was drawn, by reading it
 against the specification and working failing cases through it in numbers. A
-second reading of the architecture added the cases C1 to C4. Each row below gives the failing
-case, its severity, the fix taken, the bench or test that covers it, and its
-status on the schematic at the time of writing. Figures name their bench and
-corner; every one of them comes from the schematic.
+second reading of the architecture added the cases C1 to C4, and a review of
+the first cut by running it added D1 to D13. Each row gives the failing case,
+its severity, the fix taken, the bench or test that covers it, and its status.
+Figures name their bench and corner. They come from `signoff sim` runs of the
+committed design at the recorded codes, with pq_core extracted, unless a row
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +28,17 @@ corner; every one of them comes from the schematic.
        2 mA, amplitudes budgeted on the loaded Rp.
      - core bench (tails held on, amplitude beside (4/pi) I Rp_eff);
        detect.swing_mv (stage_swing row).
-     - met on the schematic. core at tt: stage 1 812 mV against 836 mV,
-       stage 2 1089 mV against 1032 mV. stage_swing at ss_1v62_m40: 564 mV.
+     - met. core at tt: stage 1 843 mV against 833 mV, stage 2 1119 mV
+       against 1034 mV. stage_swing at ss_1v62_m40: 691 mV (make trim).
    * - R2
      - A source follower rises by less than the per-side amplitude, so the
        first slope estimate was 0.3 mV/dB.
      - high
      - Stage 2 near 1.1 V differential, follower sized for peak following.
      - detector bench (0.1 to 0.5 V a side); detect.slope_mv_db (log_slope).
-     - detector at tt: 351 mV burst rise at 0.5 V a side (70 %). log_slope
-       met on the schematic at the trimmed codes: 0.64, 0.55 and 0.66 mV/dB
-       at tt, ss and ff.
+     - detector at tt (schematic): 351 mV burst rise at 0.5 V a side.
+       log_slope at the trimmed codes: 0.62, 0.75 and 0.66 mV/dB at tt, ss
+       and ff (make trim).
    * - R3
      - Two regenerating tanks with strong coupling split into beating modes,
        and the log response turns into steps.
@@ -44,10 +46,10 @@ corner; every one of them comes from the schematic.
      - Stage 2 grows faster than stage 1 (0.5 and 0.25 per ns), coupling
        k = 0.013.
      - coupled bench (growth rates after t_d, smallest envelope after t_d).
-     - met at tt and ss: growth 0.18 and 0.40 per ns at tt, 0.22 and 0.44
-       per ns at ss, and the smallest stage-2 envelope after t_d is 1.03 and
-       1.02 times its value at t_d (no null). At ff stage 1 does not saturate
-       (R9), so the rates are not read there.
+     - met: growth of stage 1 and stage 2 after t_d 0.22 and 0.41 per ns at
+       tt, 0.18 and 0.45 at ss, 0.12 and 0.30 at ff, and the smallest stage-2
+       envelope after t_d is 1.03, 1.01 and 1.01 times its value at t_d (no
+       null).
    * - R4
      - With a fast stage 1 the linear window lay before the shortest delay
        code, and no code met both delay_span and log_slope.
@@ -57,11 +59,11 @@ corner; every one of them comes from the schematic.
        22 ns in steps under half the window.
      - growth bench (tau1 and gain at every code's t_d); make trim's
        transistor sweep of contrast and slope over all 16 codes.
-     - tau1 is 3.8 ns at tt. The sweep peaks inside the range (code 6,
-       11.0 ns), and codes 5 or 6 are best at every corner. The window from
-       stage 1's gain at t_d (14 to 29.5 dB) lies at codes 11 to 15 instead,
-       because stage 1 keeps growing after t_d and saturates the -40 dBm
-       case. The window must be re-derived with the model.
+     - Open (listed). tau1 is 3.7 ns at tt and ss. The window from stage 1's
+       gain at t_d (14 to 29.5 dB) lies at codes 12 to 15 at tt and 13 to 15
+       at ss, and no code reaches it at ff, while make trim takes codes 7, 9
+       and 5, where stage 1 gives 6.5, 7.1 and 4.3 dB. The window is to be
+       re-derived with the model.
    * - R5
      - The agreement figure was mostly stage 2's plateau, and single readings
        of det_out move by 9 % with the quench ripple.
@@ -81,9 +83,9 @@ corner; every one of them comes from the schematic.
        an interpolated band crossing, final value extrapolated.
      - tests/test_measure.py (tau 494 ns from 0.36 us reads 1.84 us within
        10 ns); rx bench (wakeup_time).
-     - unit test passes. make wakeup-phases (rx at ss_1v62_m40, en at ten
-       phases of clk_q, 32 periods): 1.894 to 1.952 us, worst with en 95 ns
-       after a rising clk_q edge.
+     - unit test passes. rx: 1.61, 1.90 and 1.43 us at tt, ss and ff.
+       make wakeup-phases ran on the first cut's schematic only (1.894 to
+       1.952 us at ss) and was not rerun on the extracted core.
    * - R7
      - The delay deck read only the committed code, so mismatch could never
        move delay_span.
@@ -91,19 +93,19 @@ corner; every one of them comes from the schematic.
      - make trim records the best delay in ns; the deck measures all 16
        delays of each sample and counts codes around the nearest one.
      - tests/test_delay_codes.py; delay bench with 20 samples.
-     - 20 samples at ss_1v62_m40 give 20 different code-15 delays.
+     - The delay bench now runs three supplies in each sample. Three samples
+       at ss gave different pulls (0.35 to 0.43 half steps) and spare codes
+       (6 and 7); the 20-sample runs are CI's.
    * - R8
      - A 2 % bank step leaves too few codes for the MIM corners.
      - medium
      - Largest step at most 2.5 %, typical code near 3, make trim fails on
        code 0 or 7.
      - tank bench; make trim at the three corners.
-     - Partly met. With 3 bits the MIM corner spread (about -5.6 % and
-       +6.3 % in frequency) and a spare code at each end cannot both be had
-       with steps under 2.5 %. The bank uses weights 1, 2.3 and 4.6, and its
-       largest step is 3.1 % at code 0 (2.5 to 3 % near 2.44 GHz, about
-       0.35 dB of worst detuning loss). Codes are 3, 1 and 6 at tt, ss and
-       ff. The crossings are not run yet.
+     - Open (listed). With 3 bits the MIM corner spread and a spare code at
+       each end cannot both be had with steps under 2.5 %. The extracted
+       tanks at the critical current step by up to 2.7 % at tt and 3.0 % at
+       ff, and take codes 3, 1 and 6 at tt, ss and ff.
    * - R9
      - Tank 2 reflects tank 1's loss back, and at kQ = 1 stage 1 would not
        start at the fast corner.
@@ -111,10 +113,9 @@ corner; every one of them comes from the schematic.
      - kQ about 0.13, and the critical current is taken with the other tank
        present.
      - coupled bench with stage 2 held off at ff_1v98_105 and at 1.62 V.
-     - Unmet. With stage 2 held off, stage 1 reaches 400 mV after 29.9 ns
-       at tt and 31.1 ns at ss, and peaks at 388 mV at ff_1v98_105 and
-       96 mV at ff with 1.62 V. Stage 1's gm is below 1.3 times critical
-       when hot. Listed in signoff/pending.
+     - Open (listed with D1). With stage 2 held off, stage 1 reaches 400 mV
+       after 30.3 ns at tt, 33.4 ns at ss and 39.5 ns at ff_1v98_105, and
+       peaks at 85 mV at ff with 1.62 V (coupled bench).
    * - R10
      - The carrier-off level rested on the source's noise alone, about 10 dB
        quieter than the receiver, so contrast read high.
@@ -122,13 +123,15 @@ corner; every one of them comes from the schematic.
      - Input noise sized from a .noise run of pq_inject and tank 1, held
        steps of at most 0.2 ns with their sinc loss corrected.
      - inject_noise bench; pirquench/noise_source.py and its tests.
-     - 2.79 nV/sqrt(Hz) at tt (NF 9.9 dB), sigma 211 uV at 0.1937 ns.
+     - inject_noise at tt (tails off): 2.95 nV/sqrt(Hz), NF 10.3 dB. The
+       detect bench now sizes its source at regeneration start (D4).
    * - R11
      - At 0 dBm the common-gate device sees about 2.7 V.
      - low
      - -10 dBm is the largest input.
      - inject bench at -10 dBm, ff_1v98_105.
-     - RF devices at most 1.49 V (cascode); make sim refuses PIN above
+     - inject at ff_1v98_105: drain to source at most 1.33 V, largest
+       voltage between any two terminals 1.99 V; make sim refuses PIN above
        -10 dBm.
    * - C1
      - Wake-up's 5 % band was taken of the whole bias step, about 0.34 V,
@@ -146,9 +149,9 @@ corner; every one of them comes from the schematic.
      - Stage 2's tail ramps over about 2 ns; detect with fixed-seed mismatch
        and random carrier phase; the kick in the model's sensitivity.
      - detect bench with mismatch samples; model bench.
-     - Still open. The ramp is built. Detect runs without mismatch and with a
-       carrier locked to the quench clock, and the model is not built
-       (pending).
+     - Still open (listed). The ramp is built and detect_short now runs 3
+       mismatch samples at tt and ss, but the carrier is locked to the quench
+       clock and the model is not built.
    * - C3
      - The common-gate device saw about 2.4 V from drain to source in every
        quench cycle at 1.98 V.
@@ -166,3 +169,146 @@ corner; every one of them comes from the schematic.
      - rx and detect benches (synthesised sequencer inside pirquench);
        delay bench.
      - fixed.
+
+Review of the first cut
+-----------------------
+
+The first whole-receiver cut was reviewed by running it at the crossings of
+the specification's ranges, with mismatch samples and with variants that
+isolate a cause. No specification limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 20 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - detect at ff_1v98_105 with 1.62 V: -60 dBm contrast 6.68 mV, stage 1
+       at 235 mV. Stage 1 is 1.16 times critical there, and the quench switch
+       in the mirror's source loses 40 to 50 % of the mirrored current.
+     - high
+     - Both pairs at least 1.5 times critical everywhere; the tail within
+       10 % of the mirror ratio.
+     - startup bench (stage1_margin, stage2_margin rows); crossings.
+     - Open (listed). Three attempts (doc/failures.rst) met the margin and
+       the mirror ratio but broke the contrast or the slope at tt, so the
+       first cut's stage 1 stands: 1.54, 1.65 and 1.31 times critical at tt,
+       ss and ff, 1.25 at ff with 1.62 V. Stage 2 is 1.77 or more at every
+       corner. detect at ff with 1.62 V: see doc/crossings.rst.
+   * - D2
+     - t_d follows vdd: 9.18 / 9.91 / 11.09 ns at 1.62 / 1.80 / 1.98 V, and
+       detect at tt with 1.98 V reads 0.237 mV/dB.
+     - high
+     - See D11.
+     - delay bench (delay_supply_pull); crossings (detect at tt, 1.98 V).
+     - Fixed. The pull is 0.17, 0.39 and 0.33 half steps at tt, ss and ff.
+   * - D3
+     - In power-down 10 uA flows into ibias: 10.02 uA from all pins at ff.
+     - high
+     - A source switch (nfet_01v8, L 0.5) in the diode leg of pq_bias, gated
+       by bias_en, with a matched one in its copy.
+     - powerdown bench (powerdown_current), cold start and after four quench
+       periods.
+     - Fixed. 0.031 uA cold and 0.051 uA after receiving at ff_1v98_105, of
+       which 0.0002 uA enters ibias; the pin rises to the reference's supply.
+   * - D4
+     - detect carries no noise of stage 2 while stage 1 gives about 4.5 dB
+       at t_d, so the contrast reads optimistic.
+     - high for sensitivity
+     - A second seeded source into tank 2 (a trrandom voltage driving a G
+       element), and the input source, both sized at the critical tail
+       current from .noise runs (noise bench); retrimmed; stage 1's gain at
+       t_d printed.
+     - noise bench; tests/test_noise_source.py; growth bench (gain_trim_db).
+     - Fixed. At tt the input is 3.34 nV/sqrt(Hz) and tank 2 7.0
+       pA/sqrt(Hz). Stage 1's gain at the recorded t_d is 6.5, 7.1 and
+       4.3 dB at tt, ss and ff, so stage 2's noise matters (doc/failures.rst).
+   * - D5
+     - Off bank plates ride to vdd + 0.36 V, 2.34 V across a switch at ff,
+       and the pfet drain junction forward-biases at 105 C. Unit Q 18 to 23.
+     - medium-high
+     - Off plates pulled to a switched mid-rail divider through long pfets;
+       switches 1.5 times wider.
+     - bank bench at ff_1v98_105.
+     - Partly fixed (listed). The largest voltage across a bank device is
+       2.019 V at 1.98 V, from a 39 mV ripple on an on unit's plates, and no
+       plate goes below -39 mV. Unit Q is 18 to 19 on the extracted core
+       (24 to 28 on the schematic) against 30. Wider switches reached 31 to
+       37 on the schematic but needed 15 % larger units and a 3.2 % step to
+       keep the corners in range.
+   * - D6
+     - make trim chose the edge of its window at ss and ff.
+     - medium
+     - The window widens by two codes while the choice sits on its edge;
+       an end of the line fails.
+     - tests/test_trim_choice.py; make trim.
+     - Fixed. The last trim chose codes inside its windows at all corners.
+   * - D7
+     - Contrast 12.18 mV in one of three mismatch samples at tt; the delay
+       spreads 0.7 ns under mismatch at ss.
+     - medium
+     - function_mismatch row on a short detect deck, 3 samples at tt and
+       ss; the trim holds the slope half a step past the chosen delay.
+     - detect_short bench; tests/test_trim_choice.py.
+     - Met: 14.7 to 15.8 mV at tt and 10.0 to 11.2 mV at ss. The ss margin
+       is thin.
+   * - D8
+     - On a loaded machine every rx and detect run hit its 30-minute limit.
+     - medium
+     - See D13.
+     - CI run.
+     - Limits raised to 90 minutes for rx, detect and detect_short.
+   * - D9
+     - With stage 1 at 1.5 times critical, g2 - g1 falls below 2 kappa and
+       the modes split at ff with 1.62 V.
+     - high
+     - g2 - g1 at least 2 kappa, or stage 1 on its slow edge until stage 2
+       saturates.
+     - coupled bench.
+     - Stage 1 was not raised (D1), so the failing case does not arise. g2 -
+       g1 is 0.19, 0.27 and 0.18 per ns at tt, ss and ff against 2 kappa =
+       0.2 per ns, 5 to 10 % short at tt and ff, and no null appears
+       (smallest stage-2 envelope 1.01 to 1.03 times its value at t_d).
+   * - D10
+     - An R C delay moves 1.22 and 0.81 times with the passives while
+       stage 1's growth moves otherwise, so the line cannot be sized at both
+       extremes.
+     - high
+     - The line's current comes from a res_high_po, so t_d is about R C/3
+       and moves with the same passives as stage 1's res_high_po and MIM
+       ramp.
+     - growth bench (window width in codes); delay_span.
+     - The recorded delays are 11.48, 15.44 and 8.88 ns with 7, 6 and 5
+       codes to spare (nominal sample). The growth window is 4 and 3 codes
+       wide at tt and ss and empty at ff (R4).
+   * - D11
+     - The delay rule allowed a level that follows vdd, and CI runs each
+       corner at one supply.
+     - high
+     - Ramp current (vdd - Vgs)/R and swing vdd - Vgs, a replica
+       comparator, and a small stage that cancels the kit gates' supply
+       pull; every code measured at 1.62 and 1.98 V besides the corner's own.
+     - delay bench (delay_supply_pull, 20 samples a corner in CI).
+     - Fixed (see D2).
+   * - D12
+     - An ideal 10 uA source into an opened ibias pin still forces 10 uA.
+     - medium
+     - Every bench feeds ibias from a kit pfet mirror whose diode runs from
+       its own bench supply (benches/reference.spi).
+     - powerdown bench (ibias current and pin voltage).
+     - Fixed. The pin sits at the reference's supply in power-down.
+   * - D13
+     - A time-out guards only against a hang; the extracted core and the
+       mismatch samples add CPU.
+     - medium
+     - 90-minute limits; a short detect deck for mismatch; faults aimed at
+       short benches; the extracted core simulated with its fingers merged.
+     - CI run; the README's cost table.
+     - A detect run on the extracted core fell from 11 to 15 CPU minutes to
+       about 5 with the fingers merged. The README gives the CPU of every
+       bench.

@@ -110,3 +110,12 @@ With a second noise source into tank 2, sized from a .noise run of tank 2
 with its pair at the critical tail current, the -60 dBm contrast of attempt
 1 above fell from 9.0 to 3.6 mV at tt. The carrier-off level then rests on
 both sources, and make trim sweeps the delay with both in place.
+
+Hot crossings
+-------------
+With the codes trimmed at each process corner's own temperature, detect at
+105 C gave no usable contrast: 0.2 mV at ss with 1.62 V, 4.5 mV at ff with
+1.62 V and 0.0 mV at tt with the passives high (make crossings). Stage 1 is
+only 1.20 to 1.26 times critical there, and the tanks sit off the carrier by
+more than the regenerative bandwidth of a slow stage 1, so neither stage
+reaches its limit within an on-phase. Not fixed yet; the cases are listed.

@@ -182,12 +182,13 @@ def growth_figures(path, vdd):
     figures["td_trim_ns"] = 1e9 * delay
     figures["gain_trim_db"] = stage.gain_db(delay)
 
-    # find the codes inside the phase window
+    # count the codes inside the phase window, which may be none
     window = window_codes(gains)
     if window is None:
-        problems.append(f"no code has a stage-1 gain within {WINDOW_DB[0]} to {WINDOW_DB[1]} dB")
+        figures["window_codes"] = 0
     else:
         figures["window_first_code"], figures["window_last_code"] = window
+        figures["window_codes"] = window[1] - window[0] + 1
     return figures, problems
 
 

@@ -52,7 +52,7 @@ def main(argv):
     bottom.set_ylabel("differential peak (V)")
     bottom.set_xlabel("time after start (us)")
     bottom.legend(loc="upper right")
-    top.set_title(os.path.basename(os.path.dirname(found[0])) + ", schematic")
+    top.set_title(os.path.basename(os.path.dirname(found[0])))
     figure.tight_layout()
     figure.savefig(argv[2], dpi=100)
     print(f"plot_rx: wrote {argv[2]}")

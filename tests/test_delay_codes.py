@@ -117,8 +117,11 @@ def test_bad_trim_row_fails(corner):
         read_best_delay(CASES / "delay_trim.csv", corner)
 
 
-def run_post(run_dir, corner="tt_1v80_25"):
+def run_post(run_dir, corner="tt_1v80_25", index=None):
     env = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_CORNER=corner)
+    env.pop("SIGNOFF_CORNER_INDEX", None)
+    if index is not None:
+        env["SIGNOFF_CORNER_INDEX"] = index
     return subprocess.run(
         [sys.executable, str(ROOT / "benches" / "delay_post.py")],
         cwd=ROOT, env=env, capture_output=True, text=True,
@@ -138,6 +141,22 @@ def test_post_fails_without_figures(tmp_path, name):
 def test_post_fails_on_unknown_corner(tmp_path):
     (tmp_path / "delays.csv").write_text((CASES / "delay_supplies.csv").read_text())
     result = run_post(tmp_path, corner="nocorner")
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_post_takes_a_crossing_to_its_process_corner(tmp_path):
+    (tmp_path / "delays.csv").write_text((CASES / "delay_supplies.csv").read_text())
+    crossing = run_post(tmp_path, corner="ss_1v62_105", index="1")
+    slow = run_post(tmp_path, corner="ss_1v62_m40")
+    assert crossing.returncode == 0, crossing.stderr
+    assert crossing.stdout == slow.stdout
+
+
+@pytest.mark.parametrize("index", ["7", "one"])
+def test_post_fails_on_a_crossing_with_no_trim_corner(tmp_path, index):
+    (tmp_path / "delays.csv").write_text((CASES / "delay_supplies.csv").read_text())
+    result = run_post(tmp_path, corner="ss_1v62_105", index=index)
     assert result.returncode != 0
     assert "=" not in result.stdout
 

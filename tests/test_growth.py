@@ -177,6 +177,7 @@ def test_growth_figures_from_file(tmp_path):
     gains = [figures[f"gain_code{code}_db"] for code in CODES]
     assert window_codes(gains) == (2, 8)
     assert (figures["window_first_code"], figures["window_last_code"]) == (2, 8)
+    assert figures["window_codes"] == 7
 
 
 def test_growth_file_that_never_grows_is_reported(tmp_path):
@@ -187,8 +188,8 @@ def test_growth_file_that_never_grows_is_reported(tmp_path):
     figures, problems = growth_figures(path, VDD)
     assert "tau1_ns" not in figures
     assert "window_first_code" not in figures
+    assert figures["window_codes"] == 0
     assert any("does not grow" in problem for problem in problems)
-    assert any("no code" in problem for problem in problems)
     assert figures["gain_code15_db"] == pytest.approx(0.0, abs=0.1)
 
 

@@ -5,11 +5,11 @@ pirquench is a SKY130 hard macro that wakes a sensor-node chip on a 2.44 GHz on-
 ```
                  +------------------------ pq_analog ------------------------+
  rf_in --> pq_inject --> tank 1 ==k== tank 2 --> pq_detector --> det_out      |
-           (CG, ~70 ohm)   |  pq_core    |       (SF, 400 kHz RC)             |
+           (CG, 72-99 ohm)   |  pq_core    |       (SF, 400 kHz RC)             |
                            |  stage 1    stage 2                               |
                            q1            q2                                    |
- ibias --> pq_bias --> 10 uA to every block (cut by bias_en)                   |
- delay_code[3:0] --> pq_delay: q1 -> q1_delayed                                |
+ ibias --> pq_bias --> 10 uA to every block (pin opened by bias_en)           |
+ delay_code[3:0] --> pq_delay (own res_high_po reference): q1 -> q1_delayed    |
  tank1_code[2:0], tank2_code[2:0] --> the two MIM banks                        |
                  +-------------------------------------------------------------+
  en, clk_q --> pq_sequencer --> bias_en, q1 = clk_q & run, q2 = q1 & q1_delayed, settle, rx_ready
@@ -17,36 +17,46 @@ pirquench is a SKY130 hard macro that wakes a sensor-node chip on a 2.44 GHz on-
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), taken by `signoff run signoff/pirquench.toml` on the configuration's bench at the corner named, at the codes recorded by `make trim`. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on an input noise source sized from a .noise run of the injection stage and tank 1.
+The core (pq_core) is drawn and every row below runs on its extracted netlist, with the other blocks as schematics. The figures come from `signoff sim signoff/pirquench.toml BENCH --corner CORNER` runs of the committed design at the recorded codes: detect from the sweep of `make trim`, rx, powerdown, delay and detect_short from runs of those benches. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on two seeded noise sources, one at the input and one into tank 2, each sized from a .noise run at the bias where its stage starts to regenerate. Every contrast and slope is therefore a .noise estimate for one noise realisation.
+
+| Row | Specification's limit | Figure | Bench, corner |
+|---|---|---|---|
+| function_typical, -60 dBm contrast | at least 10 mV | 16.3 mV | detect, tt_1v80_25 |
+| function, -60 dBm contrast | at least 10 mV | 14.9 mV, 12.5 mV | detect, ss_1v62_m40, ff_1v98_105 |
+| log_slope | at least 0.5 mV/dB | 0.62, 0.75, 0.66 mV/dB | detect, tt, ss, ff |
+| stage_swing, weaker stage | at least 400 mV | 691 mV | detect, ss_1v62_m40 |
+| rx_power | at most 6 mW | 3.07 mW | rx, tt_1v80_25 |
+| wakeup_time | at most 2 us | 1.61, 1.90, 1.43 us | rx, tt, ss, ff |
+| powerdown_current, vdd and ibias | at most 2 uA | 0.051 uA | powerdown, ff_1v98_105 |
+| delay_span, codes to spare | at least 2 | 7, 6, 5 | delay, tt, ss, ff (nominal sample) |
+| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | sequencer (Icarus) |
+| sensitivity, sensitivity_stretch (-80 dBm), model_agreement | -68 dBm, -80 dBm, 15 % | not built yet | model, agree |
+| sequencer slack and routing | 0 ns, 0 violations | not built yet | flow |
+
+The project adds rows of its own. They are not the specification's, and they hold the design review's fixes.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| function_typical, -60 dBm contrast | at least 10 mV | 18.7 mV | detect, tt_1v80_25 |
-| function, -60 dBm contrast | at least 10 mV | 24.0 mV, 12.5 mV | detect, ss_1v62_m40, ff_1v98_105 |
-| log_slope | at least 0.5 mV/dB | 0.64, 0.55, 0.68 mV/dB | detect, tt, ss, ff (schematic; the row asks for the extracted core) |
-| stage_swing, weaker stage | at least 400 mV | 564 mV | detect, ss_1v62_m40 |
-| rx_power | at most 6 mW | 3.03 mW | rx, tt_1v80_25 (schematic; the row asks for the extracted core) |
-| wakeup_time | at most 2 us | 1.63, 1.90, 1.43 us; 1.89 to 1.95 us over ten en phases at ss | rx, tt, ss, ff; make wakeup-phases |
-| powerdown_current | at most 2 uA | 0.020 uA | powerdown, ff_1v98_105 |
-| delay_span, codes to spare | at least 2 | 5, 6, 3 in every one of 20 mismatch samples | delay, tt, ss, ff |
-| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | sequencer (Icarus) |
-| sensitivity, model_agreement | -68 dBm, 15 % | not built yet | model, agree |
-| sequencer slack and routing | | not built yet | flow |
+| function_mismatch, every sample | at least 10 mV | 14.7 to 15.8 mV, 10.0 to 11.2 mV | detect_short, 3 samples at tt and at ss |
+| delay_supply_pull | at most 1 half step | 0.17, 0.39, 0.33 | delay, tt, ss, ff |
+| stage2_margin | at least 1.5 | 2.10, 2.23, 1.77 | startup, tt, ss, ff |
+| stage1_margin | at least 1.5 | 1.54, 1.65, 1.31 (not met at ff) | startup, tt, ss, ff |
 
-The rows not built yet stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`.
+The rows not built yet and stage1_margin stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. `signoff run signoff/core.toml` signs off the drawn core alone: DRC in both decks, LVS, extraction and its own row (the weaker stage's amplitude with the tails held on) at three corners.
 
-The block benches carry no rows. They were run with `signoff sim signoff/pirquench.toml BENCH --corner CORNER` on the schematic, at the recorded codes, and give the figures below.
+The block benches carry no rows. They were run with `signoff sim` at the recorded codes on the extracted core.
 
 | Bench | Figures | Corner |
 |---|---|---|
-| tank | resonance 2.464 GHz (tank 1) and 2.447 GHz (tank 2) at code 3, largest step 3.0 % | tt_1v80_25 |
-| core, tails held on | stage 1 784 mV against (4/pi) I Rp_eff = 804 mV at 1.46 mA, stage 2 1049 mV against 1010 mV at 1.79 mA, Rp_eff 864 and 888 ohm differential | tt_1v80_25 |
-| growth | tau1 3.8 ns from 1.9 mV, stage-1 gain 4.5 dB at the recorded t_d | tt_1v80_25 |
-| coupled | growth 0.18 and 0.40 per ns after t_d, no null (1.03); stage 1 alone reaches 400 mV after 29.9 ns | tt_1v80_25 |
-| coupled | stage 1 alone peaks at 388 mV, and at 96 mV with 1.62 V | ff_1v98_105 |
-| detector | det_raw rises 351 mV during a 0.5 V burst a side, tau 398 ns, 30.5 uA | tt_1v80_25 |
-| inject | input resistance 83 ohm (S11 -12.2 dB), 1.04 mA with the dummy, NF 10.3 dB | tt_1v80_25 |
-| inject at -10 dBm | largest drain-source voltage of an RF device 1.32 V, input resistance 99 ohm | ff_1v98_105 |
+| tank | resonance at the critical tail current 2.452 GHz (tank 1) and 2.458 GHz (tank 2) at code 3, largest step 2.7 % (3.0 % at ff) | tt_1v80_25 |
+| core, tails held on | stage 1 843 mV against (4/pi) I Rp_eff = 833 mV at 1.46 mA, stage 2 1119 mV against 1034 mV at 1.78 mA | tt_1v80_25 |
+| startup | stage 1 at 1.54, 1.65 and 1.31 times critical, stage 2 at 2.10, 2.23 and 1.77 | tt, ss, ff |
+| growth | tau1 3.7 ns; stage-1 gain at the recorded t_d 6.5, 7.1 and 4.3 dB | tt, ss, ff |
+| coupled | growth 0.22 and 0.41 per ns after t_d at tt, 0.18 and 0.45 at ss, 0.12 and 0.30 at ff, no null (1.03, 1.01, 1.01) | tt, ss, ff |
+| bank | on-state unit Q 18 to 19, largest voltage across a bank device 2.019 V, lowest plate -39 mV | ff_1v98_105 |
+| detector | det_raw rises 351 mV during a 0.5 V burst a side, tau 398 ns | tt_1v80_25 |
+| inject | input resistance 83, 72 and 99 ohm (S11 -12.2, -14.9 and -9.6 dB), 1.04 mA with the dummy | tt, ss, ff |
+| noise | input 3.34 nV/rtHz and tank 2 7.0 pA/rtHz at regeneration start | tt_1v80_25 |
 
 ## Running it
 
@@ -58,7 +68,7 @@ Simulate the whole receiver from enable through 25 quench periods at one corner 
 make sim CORNER=ss_1v62_m40 PIN=-50
 ```
 
-It prints the rx bench's figures and writes `build/sim/rx_CORNER_PIN.png` with det_out and both tank envelopes. The plot below is the one this command wrote (schematic, ss_1v62_m40, -50 dBm). det_out falls from its power-down level to its idle level while settle shorts the filter resistor, then rises by 61 mV with the carrier, and settles within 5 % 1.90 us after en.
+It prints the rx bench's figures and writes `build/sim/rx_CORNER_PIN.png` with det_out and both tank envelopes. The plot below was drawn by the same script from the rx bench at ss_1v62_m40 and -50 dBm with 32 periods, on the extracted core. det_out falls from its power-down level to its idle level while settle shorts the filter resistor, then rises by 49 mV with the carrier, and settles within 5 % 1.90 us after en.
 
 ![make sim at the slow corner](doc/rx_ss_1v62_m40.png)
 
@@ -72,7 +82,7 @@ make test
 
 Both commands install the pinned Python packages of `requirements.txt` and build the sequencer netlist and its co-simulation model first.
 
-Other targets: `make trim` sets the codes (below), `make blocks CORNER=...` runs the block benches (tank, core, growth, coupled, detector, inject, inject_noise), and `make wakeup-phases` runs the rx bench at ss_1v62_m40 with en at ten phases of clk_q. `make model`, `make layout` and `make datasheet` are not built yet and stop with an error.
+Other targets: `make trim` sets the codes (below), `make layout` draws and signs off the core, `make crossings` runs the crossings, `make blocks CORNER=...` runs the block benches (tank, core, growth, coupled, detector, inject, inject_noise), and `make wakeup-phases` runs the rx bench at ss_1v62_m40 with en at ten phases of clk_q. `make model` and `make datasheet` are not built yet and stop with an error.
 
 ## Ports
 
@@ -82,7 +92,7 @@ Other targets: `make trim` sets the codes (below), `make blocks CORNER=...` runs
 | rf_in | input | 50 ohm source, 2.44 GHz | source of the common-gate device, at vss in DC through a 12 nH choke; -10 dBm at most |
 | en | input | CMOS, asynchronous | low is power-down |
 | clk_q | input | CMOS, 10 MHz, 40 ns high | held low by the chip in power-down |
-| ibias | input | 10 uA sunk | the chip's reference, present in power-down too |
+| ibias | input | 10 uA sunk | the chip's reference; the macro opens the pin while en is low, so no current enters it in power-down |
 | tank1_code[2:0], tank2_code[2:0] | input | CMOS, static | bank codes from make trim |
 | delay_code[3:0] | input | CMOS, static | stage-2 delay code from make trim |
 | det_out | output | analog | idles near vdd - Vgs, rises with the input; drives 0.5 pF |
@@ -90,44 +100,59 @@ Other targets: `make trim` sets the codes (below), `make blocks CORNER=...` runs
 
 ## Timing
 
-bias_en follows en at once. en is synchronised in two flops on rising edges of clk_q, and run rises on the next falling edge, so the first quench comes 0.2 to 0.3 us after en and q1 never carries a runt pulse. Stage 1 runs while q1 = clk_q & run is high, 40 ns of each 100 ns period, and its tail turns on over about 10 ns. The delay line delays the rising edge of q1 by t_d, and q2 = q1 & q1_delayed, so stage 2 runs from t_d to the end of q1. t_d is measured from tail to tail, through the kit AND gate. settle is high from en until the first quench and shorts the detector's filter resistor, so det_out settles from its power-down level before the first quench. en going low clears the sequencer asynchronously.
+bias_en follows en at once. en is synchronised in two flops on rising edges of clk_q, and run rises on the next falling edge, so the first quench comes 0.2 to 0.3 us after en and q1 never carries a runt pulse. Stage 1 runs while q1 = clk_q & run is high, 40 ns of each 100 ns period, and its tail turns on over about 10 ns. The delay line delays the rising edge of q1 by t_d, and q2 = q1 & q1_delayed, so stage 2 runs from t_d to the end of q1. t_d is measured from tail to tail, through the kit AND gate. settle is high from en until the first quench and shorts the detector's filter resistor, so det_out settles from its power-down level before the first quench. The bias mirrors settle within 92 ns of en, well before the first quench. en going low clears the sequencer asynchronously.
 
 ## Trim
 
-`make trim` sets every code at the three corners. It runs the tank bench, an .ac run of each tank with both tails fully on and the other tank present, for all eight bank codes, and takes the code whose resonance lies nearest 2.44 GHz. It fails, and writes nothing, when a tank needs code 0 or 7. It then runs the detect bench at tt_1v80_25 for all 16 delay codes and takes the code with the largest -60 dBm contrast among those whose log slope reaches 0.5 mV/dB. At the other two corners it sweeps a window of codes around the same delay in ns and applies the same rule. The result is `trim/codes.csv` (tank codes, delay code and its delay in ns for each corner), the generated `trim/codes.spice` that selects them by `corner_index`, `trim/sweep_CORNER.csv` with every point, and the plot below. All of these are generated by `scripts/trim.py` and committed with it. Every row is taken at these codes. Note that the tank bench biases the pairs with their whole tail current, not at the critical current, so the pair capacitance it sees is that of a fully regenerating stage.
+`make trim` sets every code at the three corners, on the extracted core. It runs the tank bench, an .ac run of each tank for all eight bank codes with the other tank present and its own pair at the critical tail current (the quench gate is bisected until the tank's net conductance just stays positive), and takes the code whose resonance lies nearest 2.44 GHz. It fails, and writes nothing, when a tank needs code 0 or 7. It then sizes the two noise sources of the detect bench from the noise bench at each corner and writes `trim/noise.spice`. Last, it runs the detect bench over a window of five delay codes around the delay recorded before, and takes the code with the largest -60 dBm contrast among those whose log slope still reaches 0.5 mV/dB half a step later, which covers the delay's mismatch spread. The window widens by two codes while the choice sits on its edge, and the trim fails when the choice is an end of the line. The result is `trim/codes.csv` (tank codes, delay code and its delay in ns for each corner), the generated `trim/codes.spice` and `trim/noise.spice` that select by `corner_index`, `trim/sweep_CORNER.csv` with every point of the last sweep, and the plot below. All of these are generated by `scripts/trim.py` and committed with it. Every row is taken at these codes.
 
-| Corner | Tank 1 code | Tank 2 code | Delay code | t_d (ns) | -60 dBm contrast (mV) |
-|---|---|---|---|---|---|
-| tt_1v80_25 | 3 | 3 | 5 | 9.91 | 18.7 |
-| ss_1v62_m40 | 1 | 1 | 6 | 12.57 | 24.0 |
-| ff_1v98_105 | 6 | 6 | 3 | 7.62 | 12.5 |
+| Corner | Tank 1 code | Tank 2 code | Delay code | t_d (ns) | -60 dBm contrast (mV) | Log slope (mV/dB) |
+|---|---|---|---|---|---|---|
+| tt_1v80_25 | 3 | 3 | 7 | 11.48 | 16.3 | 0.62 |
+| ss_1v62_m40 | 1 | 1 | 9 | 15.44 | 14.9 | 0.75 |
+| ff_1v98_105 | 6 | 6 | 5 | 8.88 | 12.5 | 0.66 |
 
-At tt the contrast peaks at code 6 (23.0 mV), but its log slope is 0.35 mV/dB, so code 5 is taken.
+At tt, code 8 gives more contrast (18.8 mV) at 0.52 mV/dB, but half a step later its slope falls to 0.48 mV/dB, so code 7 is taken.
 
-The sweep shows the two-stage technique. The contrast rises with the delay while stage 2 samples a stage 1 that has not yet lifted the carrier above the noise, peaks where stage 1 has, and falls as stage 1 saturates on the carrier before stage 2 starts. The log slope falls over the same range, because a saturated stage 1 no longer tells -60 dBm from -40 dBm. The points are from the schematic with the input noise source of the detect bench, so device noise is only present as referred to the input.
+The sweep shows the two-stage technique. The contrast rises with the delay while stage 2 samples a stage 1 that has not yet lifted the carrier above the noise, and the log slope falls as stage 1 saturates on the -40 dBm carrier before stage 2 starts. The contrast also depends strongly on how closely tank 1 sits on the carrier: stage 1 grows slowly near critical, so its regenerative bandwidth is only tens of MHz, and a tank 2 % off the carrier lost most of its contrast in the design work (doc/failures.rst).
 
 ![Delay-code sweep](doc/contrast_sweep.png)
 
+## Layout
+
+`make layout` draws pq_core with `layout/pq_core.tcl` (Magic, the kit's device generators, wiring by coordinates), runs `signoff run signoff/core.toml` and renders the picture below. The core is 152.6 um by 107.3 um (16,384 um2), the two stages mirrored about the centre line, each with a common-centroid pair between dummies, its bank on the tank's axis and its tank capacitor at the top edge, where the tank ports sit on top metal. Magic writes every finger as its own device, which makes a receiver transient three times slower, so `make build` merges parallel fingers back into devices with nf (`scripts/merge_fingers.py`), and the receiver benches simulate that netlist. Its capacitance is Magic's, unchanged.
+
+The extracted wiring and MIM fringe add about 75 fF to each tank node, so the tank capacitors are smaller than the schematic needs (cfix 15.46 and 15.50 um against 16.22 and 16.38). A run on the schematic core therefore tunes about 4.5 % high and is not representative.
+
+| Figure | Schematic | Extracted core |
+|---|---|---|
+| rx_power at tt | 3.03 mW (first cut) | 3.07 mW |
+| log_slope at tt, ss, ff | 0.64, 0.55, 0.68 mV/dB (first cut, input noise only) | 0.62, 0.75, 0.66 mV/dB |
+
+![pq_core layout](doc/pq_core_layout.png)
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, at slow and hot with 1.62 V, fast and hot with 1.62 V, typical with 1.98 V, and typical transistors at 105 C with passives high, each at the codes of its process corner. Its configuration is `crossings/pirquench_crossings.toml`, kept out of `signoff/` because CI runs every configuration there. `doc/crossings.rst` records the last run. The delay line, the power-down current and the typical 1.98 V case (but for a 5 % short slope) hold there, while the hot crossings fail: stage 1 is below 1.5 times critical when hot, and the tanks, trimmed at the process corner's own temperature, drift off the narrow regenerative bandwidth. These cases stand in `signoff/pending`.
+
 ## Simulation cost
 
-Every ngspice run uses one thread. The times below are CPU minutes of single runs on this project's development machine, read from `time` or from ngspice's own `rusage time` line in the run log. The rx and detect figures are ngspice's analysis time in two whole `signoff run`s with eight runs sharing the machine: one in the working tree and the CI run on a clean clone. A whole-receiver transient costs 2.6 to 3.1 CPU minutes per simulated microsecond on the schematic, so it meets the 3 CPU minutes budgeted for it in the first run and is 2 % over it at tt in the CI run. The detect bench costs 3.3 to 4.0 CPU minutes per microsecond, because its input noise source forces a step every 0.19 ns, within the 4.5 budgeted with the noise source.
+Every ngspice run uses one thread. The times below are ngspice's analysis time for single runs on the extracted core, read from its `rusage time` line, with other runs sharing the machine.
 
 | Bench | What runs | Simulated | CPU minutes |
 |---|---|---|---|
-| rx | whole receiver, 32 quench periods | 3.2 us | 8.4 to 9.8 |
-| detect | whole receiver with input noise, 21 periods | 2.4 us | 7.7 to 9.5 |
-| delay | 16 codes of pq_delay with kit AND gates | 16 short runs | 0.3 a sample, 6 for 20 samples |
-| powerdown | pirquench with the synthesised sequencer | 1 us | under 0.1 |
-| tank | .ac of both tanks, 8 codes | | 0.1 |
-| core | tails held on, three cases | 0.45 us | 0.4 |
-| growth | stage 1 and 16 delay copies | | 3.2 |
-| coupled | both stages at the recorded code | | 0.8 |
-| detector | pq_detector at five amplitudes | | 0.6 |
-| inject, inject_noise | pq_inject at -10 dBm, .noise | | 0.1 |
+| rx | whole receiver, 32 quench periods | 3.3 us | 8 to 15 |
+| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | about 5 |
+| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss | 1.48 us | 3.5 a sample |
+| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs | under 0.5 a sample, 20 samples a corner |
+| powerdown | two macros, cold and after four quench periods | 10.7 us | about 3 |
+| growth | stage 1 and 16 delay copies | | about 3 |
+| tank | .ac of both tanks at the critical current, 8 codes | | about 1 |
+| core, startup, bank, noise, coupled, detector, inject, inject_noise | block benches | | under 1 each |
 | sequencer | Icarus testbench | | under 0.1 |
 
-A whole `signoff run` takes 15 minutes on 8 cores, faults included. `make trim` runs 16 detect points at tt and 5 at each other corner, which took 31 minutes on 8 cores (190 CPU minutes).
+Before the fingers were merged, a detect run on the extracted core took 11 to 15 CPU minutes. `make trim` ran 21 detect points and took about 40 minutes on 8 cores.
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. The Python model (and with it the rows sensitivity and model_agreement), the drawn core (and the extracted-core rows rx_power and log_slope), the sequencer's OpenROAD flow, the datasheet, the corner crossings and the faults of the model and the layout are not built yet. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
+Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. The Python model (and with it the rows sensitivity, sensitivity_stretch and model_agreement), the sequencer's OpenROAD flow, the datasheet and the model's fault are not built yet. Stage 1 stays below 1.5 times critical when hot (stage1_margin), because every way of raising it that was tried broke the contrast or the slope at tt (doc/failures.rst), and the receiver fails at the hot crossings (doc/crossings.rst). The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
