@@ -17,18 +17,18 @@ pirquench is a SKY130 hard macro that wakes a sensor-node chip on a 2.44 GHz on-
 
 ## Results
 
-The core (pq_core) is drawn and every row below runs on its extracted netlist, with the other blocks as schematics. The figures come from `signoff sim signoff/pirquench.toml BENCH --corner CORNER` runs of the committed design at the recorded codes: detect from the sweep of `make trim`, rx, powerdown, delay and detect_short from runs of those benches. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on two seeded noise sources, one at the input and one into tank 2, each sized from a .noise run at the bias where its stage starts to regenerate. Every contrast and slope is therefore a .noise estimate for one noise realisation.
+The core (pq_core) is drawn and every row below runs on its extracted netlist, with the other blocks as schematics. The figures come from the CI run (`bash .ci/run` on a clean clone of main with an empty HOME) that signed off this design at the recorded codes. signoff's table calls them figures on the schematic, because every block but the core is one; each run's netlist carries the core as extracted by the project. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on two seeded noise sources, one at the input and one into tank 2, each sized from a .noise run at the bias where its stage starts to regenerate. Every contrast and slope is therefore a .noise estimate for one noise realisation.
 
 | Row | Specification's limit | Figure | Bench, corner |
 |---|---|---|---|
-| function_typical, -60 dBm contrast | at least 10 mV | 16.3 mV | detect, tt_1v80_25 |
+| function_typical, -60 dBm contrast | at least 10 mV | 17.2 mV | detect, tt_1v80_25 |
 | function, -60 dBm contrast | at least 10 mV | 14.9 mV, 12.5 mV | detect, ss_1v62_m40, ff_1v98_105 |
-| log_slope | at least 0.5 mV/dB | 0.62, 0.75, 0.66 mV/dB | detect, tt, ss, ff |
+| log_slope | at least 0.5 mV/dB | 0.61, 0.75, 0.65 mV/dB | detect, tt, ss, ff |
 | stage_swing, weaker stage | at least 400 mV | 691 mV | detect, ss_1v62_m40 |
 | rx_power | at most 6 mW | 3.07 mW | rx, tt_1v80_25 |
 | wakeup_time | at most 2 us | 1.61, 1.90, 1.43 us | rx, tt, ss, ff |
 | powerdown_current, vdd and ibias | at most 2 uA | 0.051 uA | powerdown, ff_1v98_105 |
-| delay_span, codes to spare | at least 2 | 7, 6, 5 | delay, tt, ss, ff (nominal sample) |
+| delay_span, codes to spare | at least 2 | 7, 6, 5 in every one of 20 mismatch samples | delay, tt, ss, ff |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | sequencer (Icarus) |
 | sensitivity, sensitivity_stretch (-80 dBm), model_agreement | -68 dBm, -80 dBm, 15 % | not built yet | model, agree |
 | sequencer slack and routing | 0 ns, 0 violations | not built yet | flow |
@@ -38,13 +38,13 @@ The project adds rows of its own. They are not the specification's, and they hol
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
 | function_mismatch, every sample | at least 10 mV | 14.7 to 15.8 mV, 10.0 to 11.2 mV | detect_short, 3 samples at tt and at ss |
-| delay_supply_pull | at most 1 half step | 0.17, 0.39, 0.33 | delay, tt, ss, ff |
+| delay_supply_pull | at most 1 half step | at most 0.29, 0.48, 0.41 over 20 samples | delay, tt, ss, ff |
 | stage2_margin | at least 1.5 | 2.10, 2.23, 1.77 | startup, tt, ss, ff |
 | stage1_margin | at least 1.5 | 1.54, 1.65, 1.31 (not met at ff) | startup, tt, ss, ff |
 
 The rows not built yet and stage1_margin stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. `signoff run signoff/core.toml` signs off the drawn core alone: DRC in both decks, LVS, extraction and its own row (the weaker stage's amplitude with the tails held on) at three corners.
 
-The block benches carry no rows. They were run with `signoff sim` at the recorded codes on the extracted core.
+The block benches carry no rows, and CI does not run them. They were run with `signoff sim signoff/pirquench.toml BENCH --corner CORNER` at the recorded codes on the extracted core.
 
 | Bench | Figures | Corner |
 |---|---|---|
@@ -112,7 +112,7 @@ bias_en follows en at once. en is synchronised in two flops on rising edges of c
 | ss_1v62_m40 | 1 | 1 | 9 | 15.44 | 14.9 | 0.75 |
 | ff_1v98_105 | 6 | 6 | 5 | 8.88 | 12.5 | 0.66 |
 
-At tt, code 8 gives more contrast (18.8 mV) at 0.52 mV/dB, but half a step later its slope falls to 0.48 mV/dB, so code 7 is taken.
+At tt, code 8 gives more contrast (18.8 mV) at 0.52 mV/dB, but half a step later its slope falls to 0.48 mV/dB, so code 7 is taken. The sweep's tt points were simulated before the extracted fingers were merged, which moves the tt figures slightly (17.2 mV and 0.61 mV/dB at code 7 in CI); the ss and ff points agree with CI.
 
 The sweep shows the two-stage technique. The contrast rises with the delay while stage 2 samples a stage 1 that has not yet lifted the carrier above the noise, and the log slope falls as stage 1 saturates on the -40 dBm carrier before stage 2 starts. The contrast also depends strongly on how closely tank 1 sits on the carrier: stage 1 grows slowly near critical, so its regenerative bandwidth is only tens of MHz, and a tank 2 % off the carrier lost most of its contrast in the design work (doc/failures.rst).
 
@@ -127,7 +127,7 @@ The extracted wiring and MIM fringe add about 75 fF to each tank node, so the ta
 | Figure | Schematic | Extracted core |
 |---|---|---|
 | rx_power at tt | 3.03 mW (first cut) | 3.07 mW |
-| log_slope at tt, ss, ff | 0.64, 0.55, 0.68 mV/dB (first cut, input noise only) | 0.62, 0.75, 0.66 mV/dB |
+| log_slope at tt, ss, ff | 0.64, 0.55, 0.68 mV/dB (first cut, input noise only) | 0.61, 0.75, 0.65 mV/dB |
 
 ![pq_core layout](doc/pq_core_layout.png)
 
@@ -137,21 +137,19 @@ The extracted wiring and MIM fringe add about 75 fF to each tank node, so the ta
 
 ## Simulation cost
 
-Every ngspice run uses one thread. The times below are ngspice's analysis time for single runs on the extracted core, read from its `rusage time` line, with other runs sharing the machine.
+Every ngspice run uses one thread. The CI run took 15.0 minutes on a quiet 8-core machine (100 CPU minutes), both configurations and the three faults included. The times below are ngspice's analysis time in that run, on the extracted core with its fingers merged.
 
 | Bench | What runs | Simulated | CPU minutes |
 |---|---|---|---|
-| rx | whole receiver, 32 quench periods | 3.3 us | 8 to 15 |
-| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | about 5 |
-| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss | 1.48 us | 3.5 a sample |
-| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs | under 0.5 a sample, 20 samples a corner |
-| powerdown | two macros, cold and after four quench periods | 10.7 us | about 3 |
-| growth | stage 1 and 16 delay copies | | about 3 |
-| tank | .ac of both tanks at the critical current, 8 codes | | about 1 |
-| core, startup, bank, noise, coupled, detector, inject, inject_noise | block benches | | under 1 each |
-| sequencer | Icarus testbench | | under 0.1 |
+| rx | whole receiver, 32 quench periods | 3.3 us | 7.8 at most, 23.4 for three corners |
+| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | 6.5 at most, 19.0 for three corners |
+| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss | 1.48 us | 4.7 at most, 26.6 for six samples |
+| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs a sample | 0.7 at most, 26.1 for 60 samples |
+| powerdown | two macros, cold and after four quench periods | 10.7 us | 2.6 |
+| startup, sequencer | balanced pairs; Icarus testbench | | under 0.5 |
+| growth, coupled, tank, core, bank, noise, detector, inject, inject_noise | block benches, outside CI | | 1 to 3 each |
 
-Before the fingers were merged, a detect run on the extracted core took 11 to 15 CPU minutes. `make trim` ran 21 detect points and took about 40 minutes on 8 cores.
+Before the fingers were merged, a detect run on the extracted core took 11 to 15 CPU minutes. `make trim` ran 22 detect points, most of them before the merge, and took about 45 minutes on 8 cores. `make crossings` took about 7 minutes.
 
 ## Open items
 
