@@ -67,371 +67,30 @@ foreach code 0 7
   alterparam code=$code
   reset
   tran 20p 110n 80n 20p
-  let va = v(xana.xcore.x1_xb0_a)
-  let vb = v(xana.xcore.x1_xb0_b)
-  let vg = v(t1c0)
-  let vm = v(xana.xcore.x1_plate_mid)
-  let vs = v(vdd)
-  let spread = vecmax(abs(va-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va-vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va-vm))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb-vm))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vs-va))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vs-vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vm-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let edge = vecmin(va)
-  if edge < $plate_low
-    set plate_low = $&edge
-  end
-  let edge = vecmin(vb)
-  if edge < $plate_low
-    set plate_low = $&edge
-  end
-  let edge = vecmax(va) - vecmax(vs)
-  if edge > $plate_high
-    set plate_high = $&edge
-  end
-  let edge = vecmax(vb) - vecmax(vs)
-  if edge > $plate_high
-    set plate_high = $&edge
-  end
-  let va = v(xana.xcore.x1_xb1_a)
-  let vb = v(xana.xcore.x1_xb1_b)
-  let vg = v(t1c1)
-  let vm = v(xana.xcore.x1_plate_mid)
-  let vs = v(vdd)
-  let spread = vecmax(abs(va-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va-vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va-vm))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb-vm))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vs-va))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vs-vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vm-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let edge = vecmin(va)
-  if edge < $plate_low
-    set plate_low = $&edge
-  end
-  let edge = vecmin(vb)
-  if edge < $plate_low
-    set plate_low = $&edge
-  end
-  let edge = vecmax(va) - vecmax(vs)
-  if edge > $plate_high
-    set plate_high = $&edge
-  end
-  let edge = vecmax(vb) - vecmax(vs)
-  if edge > $plate_high
-    set plate_high = $&edge
-  end
-  let va = v(xana.xcore.x1_xb2_a)
-  let vb = v(xana.xcore.x1_xb2_b)
-  let vg = v(t1c2)
-  let vm = v(xana.xcore.x1_plate_mid)
-  let vs = v(vdd)
-  let spread = vecmax(abs(va-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va-vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va-vm))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb-vm))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vs-va))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vs-vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vm-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let edge = vecmin(va)
-  if edge < $plate_low
-    set plate_low = $&edge
-  end
-  let edge = vecmin(vb)
-  if edge < $plate_low
-    set plate_low = $&edge
-  end
-  let edge = vecmax(va) - vecmax(vs)
-  if edge > $plate_high
-    set plate_high = $&edge
-  end
-  let edge = vecmax(vb) - vecmax(vs)
-  if edge > $plate_high
-    set plate_high = $&edge
-  end
-  let va = v(xana.xcore.x2_xb0_a)
-  let vb = v(xana.xcore.x2_xb0_b)
-  let vg = v(t2c0)
-  let vm = v(xana.xcore.x2_plate_mid)
-  let vs = v(vdd)
-  let spread = vecmax(abs(va-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va-vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va-vm))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb-vm))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vs-va))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vs-vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vm-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let edge = vecmin(va)
-  if edge < $plate_low
-    set plate_low = $&edge
-  end
-  let edge = vecmin(vb)
-  if edge < $plate_low
-    set plate_low = $&edge
-  end
-  let edge = vecmax(va) - vecmax(vs)
-  if edge > $plate_high
-    set plate_high = $&edge
-  end
-  let edge = vecmax(vb) - vecmax(vs)
-  if edge > $plate_high
-    set plate_high = $&edge
-  end
-  let va = v(xana.xcore.x2_xb1_a)
-  let vb = v(xana.xcore.x2_xb1_b)
-  let vg = v(t2c1)
-  let vm = v(xana.xcore.x2_plate_mid)
-  let vs = v(vdd)
-  let spread = vecmax(abs(va-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va-vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va-vm))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb-vm))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vs-va))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vs-vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vm-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let edge = vecmin(va)
-  if edge < $plate_low
-    set plate_low = $&edge
-  end
-  let edge = vecmin(vb)
-  if edge < $plate_low
-    set plate_low = $&edge
-  end
-  let edge = vecmax(va) - vecmax(vs)
-  if edge > $plate_high
-    set plate_high = $&edge
-  end
-  let edge = vecmax(vb) - vecmax(vs)
-  if edge > $plate_high
-    set plate_high = $&edge
-  end
-  let va = v(xana.xcore.x2_xb2_a)
-  let vb = v(xana.xcore.x2_xb2_b)
-  let vg = v(t2c2)
-  let vm = v(xana.xcore.x2_plate_mid)
-  let vs = v(vdd)
-  let spread = vecmax(abs(va-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va-vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(va-vm))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vb-vm))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vs-va))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vs-vb))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let spread = vecmax(abs(vm-vg))
-  if spread > $worst
-    set worst = $&spread
-  end
-  let edge = vecmin(va)
-  if edge < $plate_low
-    set plate_low = $&edge
-  end
-  let edge = vecmin(vb)
-  if edge < $plate_low
-    set plate_low = $&edge
-  end
-  let edge = vecmax(va) - vecmax(vs)
-  if edge > $plate_high
-    set plate_high = $&edge
-  end
-  let edge = vecmax(vb) - vecmax(vs)
-  if edge > $plate_high
-    set plate_high = $&edge
+  foreach stage 1 2
+    foreach unit 0 1 2
+      let va = v(xana.xcore.x{$stage}_xb{$unit}_a)
+      let vb = v(xana.xcore.x{$stage}_xb{$unit}_b)
+      let vg = v(t{$stage}c{$unit})
+      let vm = v(xana.xcore.x{$stage}_plate_mid)
+      let vs = v(vdd)
+      foreach pair va-vg vb-vg va-vb va vb va-vm vb-vm vs-va vs-vb vm-vg
+        let spread = vecmax(abs($pair))
+        if spread > $worst
+          set worst = $&spread
+        end
+      end
+      foreach plate va vb
+        let edge = vecmin($plate)
+        if edge < $plate_low
+          set plate_low = $&edge
+        end
+        let edge = vecmax($plate) - vecmax(vs)
+        if edge > $plate_high
+          set plate_high = $&edge
+        end
+      end
+    end
   end
 end
 echo "bank: stage 2 bank at 2.44 GHz, both stages at full swing for the stress, extracted core node names"
