@@ -4,7 +4,8 @@
 * supplies and reference
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref ibias 10u
+.include $ROOT/benches/reference.spi
+xref vref ibias chip_reference
 ven bias_en 0 {vdd}
 vsettle settle 0 0
 rsource rf_in 0 50

@@ -22,18 +22,8 @@ rsource emf rf_in 50
 iac1 xana.out1n xana.out1p dc 0 ac {drive1}
 iac2 xana.out2n xana.out2p dc 0 ac {drive2}
 
-* trim codes, delay pins unused
-.include $ROOT/trim/codes.spice
-vt1c0 t1c0 0 {vdd*(floor(tank1_code/1)-2*floor(tank1_code/2))}
-vt1c1 t1c1 0 {vdd*(floor(tank1_code/2)-2*floor(tank1_code/4))}
-vt1c2 t1c2 0 {vdd*(floor(tank1_code/4)-2*floor(tank1_code/8))}
-vt2c0 t2c0 0 {vdd*(floor(tank2_code/1)-2*floor(tank2_code/2))}
-vt2c1 t2c1 0 {vdd*(floor(tank2_code/2)-2*floor(tank2_code/4))}
-vt2c2 t2c2 0 {vdd*(floor(tank2_code/4)-2*floor(tank2_code/8))}
-vdc0 dc0 0 0
-vdc1 dc1 0 0
-vdc2 dc2 0 0
-vdc3 dc3 0 0
+* trim codes
+.include $ROOT/benches/code_pins.spi
 
 xana vdd 0 rf_in ibias bias_en q1 q2 q1d settle t1c0 t1c1 t1c2 t2c0 t2c1 t2c2
 + dc0 dc1 dc2 dc3 det_out pq_analog

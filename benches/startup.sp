@@ -4,7 +4,8 @@
 * supplies and reference
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref ibias 10u
+.include $ROOT/benches/reference.spi
+xref vref ibias chip_reference
 ven bias_en 0 {vdd}
 vsettle settle 0 0
 rsource rf_in 0 50
@@ -15,18 +16,8 @@ cslicer det_out 0 0.5p
 vq1 q1 0 {on1*vdd}
 vq2 q2 0 {on2*vdd}
 
-* trim codes, delay pins unused
-.include $ROOT/trim/codes.spice
-vt1c0 t1c0 0 {vdd*(floor(tank1_code/1)-2*floor(tank1_code/2))}
-vt1c1 t1c1 0 {vdd*(floor(tank1_code/2)-2*floor(tank1_code/4))}
-vt1c2 t1c2 0 {vdd*(floor(tank1_code/4)-2*floor(tank1_code/8))}
-vt2c0 t2c0 0 {vdd*(floor(tank2_code/1)-2*floor(tank2_code/2))}
-vt2c1 t2c1 0 {vdd*(floor(tank2_code/2)-2*floor(tank2_code/4))}
-vt2c2 t2c2 0 {vdd*(floor(tank2_code/4)-2*floor(tank2_code/8))}
-vdc0 dc0 0 0
-vdc1 dc1 0 0
-vdc2 dc2 0 0
-vdc3 dc3 0 0
+* trim codes
+.include $ROOT/benches/code_pins.spi
 
 * differential test currents
 .param drive1=0 drive2=0
