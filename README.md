@@ -19,44 +19,44 @@ pirquench is a SKY130 hard macro that wakes a sensor-node chip on a 2.44 GHz on-
 
 The core (pq_core) is drawn and every row below runs on its extracted netlist, with the other blocks as schematics. The figures come from the CI run (`bash .ci/run` on a clean clone of main with an empty HOME) that signed off this design at the recorded codes. signoff's table calls them figures on the schematic, because every block but the core is one; each run's netlist carries the core as extracted by the project. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on two seeded noise sources, one at the input and one into tank 2, each sized from a .noise run at the bias where its stage starts to regenerate. Every contrast and slope is therefore a .noise estimate for one noise realisation.
 
-| Row | Specification's limit | Figure | Bench, corner |
+| Row | Specification's limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
-| function_typical, -60 dBm contrast | at least 10 mV | 17.2 mV | detect, tt_1v80_25 |
-| function, -60 dBm contrast | at least 10 mV | 14.9 mV, 12.5 mV | detect, ss_1v62_m40, ff_1v98_105 |
-| log_slope | at least 0.5 mV/dB | 0.61, 0.75, 0.65 mV/dB | detect, tt, ss, ff |
-| stage_swing, weaker stage | at least 400 mV | 691 mV | detect, ss_1v62_m40 |
-| rx_power | at most 6 mW | 3.07 mW | rx, tt_1v80_25 |
-| wakeup_time | at most 2 us | 1.61, 1.90, 1.43 us | rx, tt, ss, ff |
-| powerdown_current, vdd and ibias | at most 2 uA | 0.051 uA | powerdown, ff_1v98_105 |
-| delay_span, codes to spare | at least 2 | 7, 6, 5 in every one of 20 mismatch samples | delay, tt, ss, ff |
-| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | sequencer (Icarus) |
-| sensitivity, sensitivity_stretch (-80 dBm), model_agreement | -68 dBm, -80 dBm, 15 % | not built yet | model, agree |
-| sequencer slack and routing | 0 ns, 0 violations | not built yet | flow |
+| function_typical, -60 dBm contrast | at least 10 mV | 17.2 mV | CI, pirquench.toml, detect, tt_1v80_25; extracted core |
+| function, -60 dBm contrast | at least 10 mV | 14.9 mV, 12.5 mV | CI, pirquench.toml, detect, ss_1v62_m40 and ff_1v98_105; extracted core |
+| log_slope | at least 0.5 mV/dB | 0.61, 0.75, 0.65 mV/dB | CI, pirquench.toml, detect, tt, ss, ff; extracted core |
+| stage_swing, weaker stage | at least 400 mV | 691 mV | CI, pirquench.toml, detect, ss_1v62_m40; extracted core |
+| rx_power | at most 6 mW | 3.07 mW | CI, pirquench.toml, rx, tt_1v80_25; extracted core |
+| wakeup_time | at most 2 us | 1.61, 1.90, 1.43 us | CI, pirquench.toml, rx, tt, ss, ff; extracted core |
+| powerdown_current, vdd and ibias | at most 2 uA | 0.051 uA | CI, pirquench.toml, powerdown, ff_1v98_105; extracted core |
+| delay_span, codes to spare | at least 2 | 7, 6, 5 in every one of 20 mismatch samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
+| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | CI, pirquench.toml, sequencer command; RTL in Icarus |
+| sensitivity, sensitivity_stretch (-80 dBm), model_agreement | -68 dBm, -80 dBm, 15 % | not built yet | model and agree benches, not built |
+| sequencer slack and routing | 0 ns, 0 violations | not built yet | flow bench, not built |
 
 The project adds rows of its own. They are not the specification's, and they hold the design review's fixes.
 
-| Row | Limit | Figure | Bench, corner |
+| Row | Limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
-| function_mismatch, every sample | at least 10 mV | 14.7 to 15.8 mV, 10.0 to 11.2 mV | detect_short, 3 samples at tt and at ss |
-| delay_supply_pull | at most 1 half step | at most 0.29, 0.48, 0.41 over 20 samples | delay, tt, ss, ff |
-| stage2_margin | at least 1.5 | 2.10, 2.23, 1.77 | startup, tt, ss, ff |
-| stage1_margin | at least 1.5 | 1.54, 1.65, 1.31 (not met at ff) | startup, tt, ss, ff |
+| function_mismatch, every sample | at least 10 mV | 14.7 to 15.8 mV, 10.0 to 11.2 mV | CI, pirquench.toml, detect_short, 3 samples at tt and at ss; extracted core |
+| delay_supply_pull | at most 1 half step | at most 0.29, 0.48, 0.41 over 20 samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
+| stage2_margin | at least 1.5 | 2.10, 2.23, 1.77 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
+| stage1_margin | at least 1.5 | 1.54, 1.65, 1.31 (not met at ff) | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
 
 The rows not built yet and stage1_margin stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. `signoff run signoff/core.toml` signs off the drawn core alone: DRC in both decks, LVS, extraction and its own row (the weaker stage's amplitude with the tails held on) at three corners.
 
-The block benches carry no rows, and CI does not run them. They were run with `signoff sim signoff/pirquench.toml BENCH --corner CORNER` at the recorded codes on the extracted core.
+The block benches carry no rows, and CI does not run them. They were run with `signoff sim signoff/pirquench.toml BENCH --corner CORNER` at the recorded codes, with pq_core extracted wherever the bench contains it.
 
-| Bench | Figures | Corner |
+| Bench | Figures | Corner; netlist |
 |---|---|---|
-| tank | resonance at the critical tail current 2.452 GHz (tank 1) and 2.458 GHz (tank 2) at code 3, largest step 2.7 % (3.0 % at ff) | tt_1v80_25 |
-| core, tails held on | stage 1 843 mV against (4/pi) I Rp_eff = 833 mV at 1.46 mA, stage 2 1119 mV against 1034 mV at 1.78 mA | tt_1v80_25 |
-| startup | stage 1 at 1.54, 1.65 and 1.31 times critical, stage 2 at 2.10, 2.23 and 1.77 | tt, ss, ff |
-| growth | tau1 3.7 ns; stage-1 gain at the recorded t_d 6.5, 7.1 and 4.3 dB | tt, ss, ff |
-| coupled | growth 0.22 and 0.41 per ns after t_d at tt, 0.18 and 0.45 at ss, 0.12 and 0.30 at ff, no null (1.03, 1.01, 1.01) | tt, ss, ff |
-| bank | on-state unit Q 18 to 19, largest voltage across a bank device 2.019 V, lowest plate -39 mV | ff_1v98_105 |
-| detector | det_raw rises 351 mV during a 0.5 V burst a side, tau 398 ns | tt_1v80_25 |
-| inject | input resistance 83, 72 and 99 ohm (S11 -12.2, -14.9 and -9.6 dB), 1.04 mA with the dummy | tt, ss, ff |
-| noise | input 3.34 nV/rtHz and tank 2 7.0 pA/rtHz at regeneration start | tt_1v80_25 |
+| tank | resonance at the critical tail current 2.452 GHz (tank 1) and 2.458 GHz (tank 2) at code 3, largest step 2.7 % (3.0 % at ff) | tt_1v80_25; extracted core |
+| core, tails held on | stage 1 843 mV against (4/pi) I Rp_eff = 833 mV at 1.46 mA, stage 2 1119 mV against 1034 mV at 1.78 mA | tt_1v80_25; extracted core |
+| startup | stage 1 at 1.54, 1.65 and 1.31 times critical, stage 2 at 2.10, 2.23 and 1.77 | tt, ss, ff; extracted core |
+| growth | tau1 3.7 ns; stage-1 gain at the recorded t_d 6.5, 7.1 and 4.3 dB | tt, ss, ff; extracted core |
+| coupled | growth 0.22 and 0.41 per ns after t_d at tt, 0.18 and 0.45 at ss, 0.12 and 0.30 at ff, no null (1.03, 1.01, 1.01) | tt, ss, ff; extracted core |
+| bank | on-state unit Q 18 to 19, largest voltage across a bank device 2.019 V, lowest plate -39 mV | ff_1v98_105; extracted core |
+| detector | det_raw rises 351 mV during a 0.5 V burst a side, tau 398 ns | tt_1v80_25; schematic (pq_detector alone) |
+| inject | input resistance 83, 72 and 99 ohm (S11 -12.2, -14.9 and -9.6 dB), 1.04 mA with the dummy | tt, ss, ff; extracted core |
+| noise | input 3.34 nV/rtHz and tank 2 7.0 pA/rtHz at regeneration start | tt_1v80_25; extracted core |
 
 ## Running it
 
