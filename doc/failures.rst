@@ -119,3 +119,18 @@ With the codes trimmed at each process corner's own temperature, detect at
 only 1.20 to 1.26 times critical there, and the tanks sit off the carrier by
 more than the regenerative bandwidth of a slow stage 1, so neither stage
 reaches its limit within an on-phase. Not fixed yet; the cases are listed.
+
+Extracted tanks below the carrier
+---------------------------------
+The first drawn core put about 52 fF of MIM fringe and 20 fF of wiring on
+each tank node, and both extracted tanks sat 4.6 % below the schematic at
+the same codes. The tank capacitors were made smaller (cfix 15.46 and 15.50
+against 16.22 and 16.38), so the extracted tanks take codes 3, 1 and 6 again.
+
+Bank range with wider switches
+------------------------------
+Switches twice as wide lifted the on-state unit Q above 30 on the schematic,
+but their off-state capacitance narrowed the bank's range, and ss_1v62_m40
+needed code 0, which make trim refuses. The units had to grow by 15 %, which
+raised the step to 3.2 %. The bank keeps switches 1.5 times the first cut's,
+with Q below 30 (listed).
