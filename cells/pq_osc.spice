@@ -33,29 +33,29 @@ XCF outp outn sky130_fd_pr__cap_mim_m3_1 w={cfix} l={cfix} $ centres code 3 on 2
 * bank plate bias
 * Off plates sit at mid-rail, so the tank swing around vdd never puts much
 * more than vdd across a bank device or forward-biases a plate junction.
-XPM mtop bias_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
-+ as=0.12 ad=0.12 ps=1.42 pd=1.42 $ opens the divider in power-down
+XPM mtop bias_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
++ as=0.29 ad=0.29 ps=2.58 pd=2.58 $ opens the divider in power-down, wide enough to drop little at ss and 1.62 V
 XRM1 mtop plate_mid vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 42 k, divider draws about 20 uA
 XRM2 plate_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ matches XRM1
 XCM plate_mid vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ holds mid-rail against plate kicks
 
 * tuning bank
-Xb0 vdd vss outp outn c0 plate_mid pq_bank_unit wc=5.4 wl=5.4 ws=12 nfs=2 $ about 3 % step near 2.44 GHz
-Xb1 vdd vss outp outn c1 plate_mid pq_bank_unit wc=5.4 wl=12.4 ws=24 nfs=4 $ 2.3 units, evens the steps against the binary bend
-Xb2 vdd vss outp outn c2 plate_mid pq_bank_unit wc=11.6 wl=11.6 ws=48 nfs=8 $ 4.6 units
+Xb0 vdd vss outp outn c0 plate_mid pq_bank_unit wc=6.5 wl=6.29 ws=42 nfs=6 $ 2.4 % step near 2.44 GHz on the extracted core
+Xb1 vdd vss outp outn c1 plate_mid pq_bank_unit wc=6.5 wl=11.89 ws=66 nfs=12 $ 2.06 steps, a little over binary against the 1/sqrt(C) bend
+Xb2 vdd vss outp outn c2 plate_mid pq_bank_unit wc=10 wl=15.22 ws=120 nfs=20 $ 4.2 steps
 .ends pq_osc
 
 .subckt pq_bank_unit vdd vss outp outn on plate_mid wc=6 wl=6 ws=8 nfs=2
 XCP outp a sky130_fd_pr__cap_mim_m3_1 w={wc} l={wl} $ unit in series with its twin
 XCN outn b sky130_fd_pr__cap_mim_m3_1 w={wc} l={wl}
 XMS a on b vss sky130_fd_pr__nfet_01v8 w={ws} l=0.15 nf={nfs}
-+ as={0.29*ws/nfs*(nfs/2+1)} ad={0.29*ws/2} ps={2*(ws/nfs+0.29)*(nfs/2+1)} pd={(ws/nfs+0.29)*nfs} $ 6 um fingers, wider than this adds off-state capacitance faster than it raises Q
++ as={0.29*ws/nfs*(nfs/2+1)} ad={0.29*ws/2} ps={2*(ws/nfs+0.29)*(nfs/2+1)} pd={(ws/nfs+0.29)*nfs} $ wide for an on-state Q above 30, though its off capacitance costs range
 XMA a on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + as=0.12 ad=0.12 ps=1.42 pd=1.42 $ sets the plates to vss when on
 XMB b on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPA a on plate_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2
-+ as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull to mid-rail when off, long L keeps the plate loss low
-XPB b on plate_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2
+XPA a on plate_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
++ as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull to mid-rail when off, long L keeps the plate loss low; low Vt so it still conducts from a 0.8 V mid-rail when slow and cold
+XPB b on plate_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
 + as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends pq_bank_unit

@@ -102,10 +102,11 @@ says otherwise.
      - Largest step at most 2.5 %, typical code near 3, make trim fails on
        code 0 or 7.
      - tank bench; make trim at the three corners.
-     - Open (listed). With 3 bits the MIM corner spread and a spare code at
-       each end cannot both be had with steps under 2.5 %. The extracted
-       tanks at the critical current step by up to 2.7 % at tt and 3.0 % at
-       ff, and take codes 3, 1 and 6 at tt, ss and ff.
+     - Fixed. The units were resized from their extracted steps to about
+       1 : 2.06 : 4.2, with their helper devices beside each row. The largest
+       step is 2.39, 2.46 and 2.46 % at tt, ss and ff (tank bench, extracted
+       core), at most 2.46 % at the crossings, and the codes are 3, 1 and 6,
+       with 1 or 6 at every crossing (doc/failures.rst, Uneven bank steps).
    * - R9
      - Tank 2 reflects tank 1's loss back, and at kQ = 1 stage 1 would not
        start at the fast corner.
@@ -232,15 +233,15 @@ isolate a cause. No specification limit was eased.
      - Off bank plates ride to vdd + 0.36 V, 2.34 V across a switch at ff,
        and the pfet drain junction forward-biases at 105 C. Unit Q 18 to 23.
      - medium-high
-     - Off plates pulled to a switched mid-rail divider through long pfets;
-       switches 1.5 times wider.
-     - bank bench at ff_1v98_105.
-     - Partly fixed (listed). The largest voltage across a bank device is
-       2.019 V at 1.98 V, from a 39 mV ripple on an on unit's plates, and no
-       plate goes below -39 mV. Unit Q is 18 to 19 on the extracted core
-       (24 to 28 on the schematic) against 30. Wider switches reached 31 to
-       37 on the schematic but needed 15 % larger units and a 3.2 % step to
-       keep the corners in range.
+     - Off plates pulled to a switched mid-rail divider through low-Vt
+       pfets with long L; switches widened to 42, 66 and 120 um; plate
+       spines kept short.
+     - bank bench at ff_1v98_105, and at the corners and crossings.
+     - Fixed, with one residue. On-state unit Q is 39 to 51 at ff, 36 to 42
+       at tt and 32 to 45 at ss (extracted core), against 30. The lowest
+       plate is -42 mV at ff. The largest voltage across a bank device is
+       2.021 V at 1.98 V, 41 mV over vdd, from the ripple that an on unit's
+       switch resistance leaves on its plates. It is listed.
    * - D6
      - make trim chose the edge of its window at ss and ff.
      - medium

@@ -132,5 +132,35 @@ Bank range with wider switches
 Switches twice as wide lifted the on-state unit Q above 30 on the schematic,
 but their off-state capacitance narrowed the bank's range, and ss_1v62_m40
 needed code 0, which make trim refuses. The units had to grow by 15 %, which
-raised the step to 3.2 %. The bank keeps switches 1.5 times the first cut's,
-with Q below 30 (listed).
+raised the step to 3.2 %. At that point the bank kept switches 1.5 times the
+first cut's, with Q below 30. The next three entries found why.
+
+Plate spines loading the bank
+-----------------------------
+On the extracted core a unit added 29 % less capacitance than on the
+schematic, and its Q fell from 28 to 18 (bank bench, ff_1v98_105). Each plate
+ran a metal3 spine up the stage to its helper devices at the foot of the bias
+column, next to the code and vss spines, which put about 15 fF from every
+plate to AC ground. The helpers were moved up the column beside their own
+bank row, so that the plate spines are a few microns long.
+
+Uneven bank steps
+-----------------
+The helper devices, the switch wiring and the plate spines are about the same
+for every unit, so the smallest unit lost the largest share of its step. The
+extracted units stepped 1 : 2.6 : 5.5 instead of 1 : 2 : 4, and the bank's
+steps alternated between 1.2 % and 2.8 %. The units were resized from their
+extracted steps (tank and bank benches) to about 1 : 2.06 : 4.2, with the
+two larger units slightly over binary against the bend of 1/sqrt(C), and the
+switches were widened from 12, 24 and 48 um to 42, 66 and 120 um for Q. The
+largest step is now 2.46 % of 2.44 GHz at the three corners and the
+crossings, and every corner and crossing takes a code from 1 to 6.
+
+Off plates at vss at low supply
+-------------------------------
+At ss with 1.62 V and 105 C the off plates sat near vss, not at mid-rail, and
+swung to -0.35 V on the tank's swing. The divider's supply switch dropped
+0.49 V, which left the mid-rail at 0.57 V, and the plate pull-ups
+(pfet_01v8, gate at vss) were then below threshold. The pull-ups were changed
+to pfet_01v8_lvt and the divider switch widened from 0.42 um to 1 um. The
+lowest plate is now -0.3 mV at that crossing and -47 mV at ss_1v62_m40.

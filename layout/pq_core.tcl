@@ -2,13 +2,13 @@
 
 # Sizes, as in the pq_core and pq_osc schematics
 array set stage {
-    1 {wpair 9 nfpair 4 wtail 250 nftail 50 wswitch 20 nfswitch 4 lramp 50 wcramp 10 cfix 15.46}
-    2 {wpair 12 nfpair 4 wtail 370 nftail 74 wswitch 20 nfswitch 4 lramp 10 wcramp 4 cfix 15.50}
+    1 {wpair 9 nfpair 4 wtail 250 nftail 50 wswitch 20 nfswitch 4 lramp 50 wcramp 10 cfix 14.72}
+    2 {wpair 12 nfpair 4 wtail 370 nftail 74 wswitch 20 nfswitch 4 lramp 10 wcramp 4 cfix 14.83}
 }
-set banks {{5.4 5.4 12 2} {5.4 12.4 24 4} {11.6 11.6 48 8}}
+set banks {{6.5 6.29 42 6} {6.5 11.89 66 12} {10 15.22 120 20}}
 array set fixed {
     lpair 0.15 ltail 0.5 lswitch 0.15 wres 0.35 lplate 40 wcb 10 wcm 6
-    md {1 0.5} mc {0.5 0.5} pm {0.42 0.5} ma {0.42 0.5} pa {0.42 2}
+    md {1 0.5} mc {0.5 0.5} pm {1 0.5} ma {0.42 0.5} pa {0.42 2}
 }
 set fingers_per_row 50
 
@@ -162,6 +162,18 @@ proc mim {name x y w l {flip ""}} {
     return [list [expr {$x - $f * ($w / 2.0 + 0.535)}] [expr {$x + $f * ($w / 2.0 + 0.67)}] [expr {$x + $f * ($w / 2.0 + 0.9)}]]
 }
 
+# Stack one-finger devices up the bias column and return the next free height
+proc column_devices {n x y list} {
+    foreach {name type size gate drain source} $list {
+        lassign $size w l
+        set pfet [string match pfet* $type]
+        set y [expr {$y + ($pfet ? 1.6 : 1.2)}]
+        set t [single $name$n $type $x $y $w $l $gate $drain $source]
+        set y [expr {$y + $t + 0.6}]
+    }
+    return $y
+}
+
 # Draw one stage about its tank axis
 proc draw_stage {n} {
     global stage banks fixed fingers_per_row
@@ -296,6 +308,7 @@ proc draw_stage {n} {
         v2 $via [expr {$y + 1.0}]
         track b$k $via [expr {$y + 1.0}] 0.4
         hbar metal4 $top $trunk $y $::strap
+        set ::banky($k) $y
         set y [expr {$y + $height / 2.0 + 1.0}]
         rail [expr {-$trunk}] $y
         incr k
@@ -317,23 +330,23 @@ proc draw_stage {n} {
     set ::tanktop($n) $y
     set ::height [expr {max($::height, $y + 2.6)}]
 
-    # bias column: mirror, clamps and the bank helpers
+    # bias column: mirror and clamps
     set x [expr {[spine vss] + 4.0}]
     set y 6.0
     set list [list \
         md nfet_01v8 $fixed(md) ib ib vss \
         mc nfet_01v8 $fixed(mc) bias_off ib vss \
         pm pfet_01v8 $fixed(pm) bias_off mtop vdd]
+    set y [column_devices $n $x $y $list]
+
+    # Place each unit's plate helpers beside its own row, so that the plate
+    # spines stay short. Long plate spines added about 15 fF to ground on each
+    # plate, which cut a unit's step and its Q by a third.
     for {set k 0} {$k < 3} {incr k} {
-        lappend list ma$k nfet_01v8 $fixed(ma) c$k a$k vss mb$k nfet_01v8 $fixed(ma) c$k b$k vss
-        lappend list pa$k pfet_01v8 $fixed(pa) c$k a$k plate_mid pb$k pfet_01v8 $fixed(pa) c$k b$k plate_mid
-    }
-    foreach {name type size gate drain source} $list {
-        lassign $size w l
-        set pfet [string match pfet* $type]
-        set y [expr {$y + ($pfet ? 1.6 : 1.2)}]
-        set t [single $name$n $type $x $y $w $l $gate $drain $source]
-        set y [expr {$y + $t + 0.6}]
+        set y [expr {max($y, $::banky($k) - 6.0)}]
+        set list [list ma$k nfet_01v8 $fixed(ma) c$k a$k vss mb$k nfet_01v8 $fixed(ma) c$k b$k vss \
+            pa$k pfet_01v8_lvt $fixed(pa) c$k a$k plate_mid pb$k pfet_01v8_lvt $fixed(pa) c$k b$k plate_mid]
+        set y [column_devices $n $x $y $list]
     }
 
     # mirror, ramp and plate capacitors
