@@ -6,9 +6,9 @@
 
 * stage 1
 X1 vdd vss out1p out1n q1 ib1 bias_off t1c0 t1c1 t1c2 pq_osc
-+ wpair=9 nfpair=4 wtail=250 nftail=50 lramp=50 wcramp=10 cfix=14.72 $ slow stage, about 1.5 mA over a 10 ns ramp
++ wpair=11 nfpair=4 wtail=180 nftail=36 lramp=50 wcramp=10 cfix=14.67 $ slow stage, about 1.8 mA over a 10 ns ramp; 11 um keeps 1.5 times critical when fast and hot at 1.62 V
 
 * stage 2
 X2 vdd vss out2p out2n q2 ib2 bias_off t2c0 t2c1 t2c2 pq_osc
-+ wpair=12 nfpair=4 wtail=370 nftail=74 lramp=10 wcramp=4 cfix=14.83 $ fast stage, about 1.8 mA over a 2 ns ramp
++ wpair=12 nfpair=4 wtail=180 nftail=36 lramp=10 wcramp=4 cfix=14.83 $ fast stage, about 1.8 mA over a 2 ns ramp
 .ends pq_core

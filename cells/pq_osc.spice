@@ -11,10 +11,10 @@ XMN outn outp src vss sky130_fd_pr__nfet_01v8_lvt w={wpair} l={lpair} nf={nfpair
 + as={0.29*wpair/nfpair*(nfpair/2+1)} ad={0.29*wpair/2} ps={2*(wpair/nfpair+0.29)*(nfpair/2+1)} pd={(wpair/nfpair+0.29)*nfpair} $ matched to XMP
 
 * tail mirror and quench switch
-* The switch's drop degenerates the mirror, so the tail current creeps up
-* while the ramp settles and stays below the mirror ratio when it has.
-XMD ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XMD ib ib sd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 10 uA reference at about 0.2 V overdrive
+XMSD sd vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ as=0.12 ad=0.12 ps=1.42 pd=1.42 $ copy of the quench switch at the mirror ratio, so the tail follows the mirror
 XMT src ib mid vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.5 nf={nftail}
 + as={0.29*wtail/nftail*(nftail/2+1)} ad={0.29*wtail/2} ps={2*(wtail/nftail+0.29)*(nftail/2+1)} pd={(wtail/nftail+0.29)*nftail} $ L 0.5 for leakage
 XMS mid ramp vss vss sky130_fd_pr__nfet_01v8 w={wswitch} l=0.15 nf={nfswitch}

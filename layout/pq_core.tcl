@@ -2,19 +2,19 @@
 
 # Sizes, as in the pq_core and pq_osc schematics
 array set stage {
-    1 {wpair 9 nfpair 4 wtail 250 nftail 50 wswitch 20 nfswitch 4 lramp 50 wcramp 10 cfix 14.72}
-    2 {wpair 12 nfpair 4 wtail 370 nftail 74 wswitch 20 nfswitch 4 lramp 10 wcramp 4 cfix 14.83}
+    1 {wpair 11 nfpair 4 wtail 180 nftail 36 wswitch 20 nfswitch 4 lramp 50 wcramp 10 cfix 14.67}
+    2 {wpair 12 nfpair 4 wtail 180 nftail 36 wswitch 20 nfswitch 4 lramp 10 wcramp 4 cfix 14.83}
 }
 set banks {{6.5 6.29 42 6} {6.5 11.89 66 12} {10 15.22 120 20}}
 array set fixed {
     lpair 0.15 ltail 0.5 lswitch 0.15 wres 0.35 lplate 40 wcb 10 wcm 6
-    md {1 0.5} mc {0.5 0.5} pm {1 0.5} ma {0.42 0.5} pa {0.42 2}
+    md {1 0.5} msd {0.42 0.5} mc {0.5 0.5} pm {1 0.5} ma {0.42 0.5} pa {0.42 2}
 }
 set fingers_per_row 50
 
 units microns
 load pq_core -force
-set spines {src mid ib ramp c0 c1 c2 a0 b0 a1 b1 a2 b2 q bias_off mtop plate_mid vdd vss}
+set spines {src mid ib ramp c0 c1 c2 a0 b0 a1 b1 a2 b2 q bias_off mtop sd plate_mid vdd vss}
 
 # Paint in stage coordinates, with x running outward from the stage's tank axis
 proc at {x} { expr {$::axis + $::side * $x} }
@@ -334,7 +334,8 @@ proc draw_stage {n} {
     set x [expr {[spine vss] + 4.0}]
     set y 6.0
     set list [list \
-        md nfet_01v8 $fixed(md) ib ib vss \
+        md nfet_01v8 $fixed(md) ib ib sd \
+        msd nfet_01v8 $fixed(msd) vdd sd vss \
         mc nfet_01v8 $fixed(mc) bias_off ib vss \
         pm pfet_01v8 $fixed(pm) bias_off mtop vdd]
     set y [column_devices $n $x $y $list]
