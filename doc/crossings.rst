@@ -2,13 +2,16 @@ Crossings
 =========
 
 `make crossings` runs each block's shortest bench once at four crossings of
-the specification's ranges, with pq_core extracted and each crossing at the
-trim codes of its process corner. The table records the run of the committed
-design on 2026-12-21 (`signoff run crossings/pirquench_crossings.toml`,
-verdict SIGNOFF FAIL), labelled by reading each record of its
-`spec/values.csv`. The limits of stage1_margin, stage2_margin, bank_plate_low,
-inject_stress and delay_supply_pull are the project's own; the others are the
-specification's.
+the specification's ranges, with pq_core extracted. Each crossing takes the
+tank codes that the tank bench picks there, as a part trimmed at that point
+would, and the delay code of its process corner. The table records the run of
+the committed design on 2026-12-21 (`signoff run
+crossings/pirquench_crossings.toml`, verdict SIGNOFF FAIL), labelled by
+reading each record of its `spec/values.csv`. The tank codes come from
+`signoff sim crossings/pirquench_crossings.toml tank` on the same design,
+because signoff runs no bench without a row. The limits of stage1_margin,
+stage2_margin, bank_plate_low, inject_stress and delay_supply_pull are the
+project's own; the others are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -20,64 +23,64 @@ specification's.
      - Figure
      - Verdict
    * - pq_core
+     - tank
+     - all four
+     - tank codes 1, 6, 3 and 1 (both tanks), largest step 2.46 %
+     - no row; codes 1 to 6
+   * - pq_core
      - startup
      - ss, 1.62 V, 105 C, RC high
-     - stage 1 at 1.26, stage 2 at 1.72 times critical
-     - stage 1 fails 1.5
+     - stage 1 at 1.63, stage 2 at 1.81 times critical
+     - met
    * - pq_core
      - startup
      - ff, 1.62 V, 105 C, RC low
-     - 1.23 and 1.64
-     - stage 1 fails 1.5
+     - 1.61 and 1.77
+     - met
    * - pq_core
      - startup
      - tt, 1.98 V, 25 C
-     - 1.57 and 2.15
+     - 1.98 and 2.19
      - met
    * - pq_core
      - startup
      - tt, 1.80 V, 105 C, RC high
-     - 1.20 and 1.63
-     - stage 1 fails 1.5
+     - 1.72 and 1.89
+     - met
    * - receiver
      - detect
      - ss, 1.62 V, 105 C, RC high
-     - contrast 0.2 mV, slope 0.29 mV/dB, weaker stage 14 mV
-     - fails
+     - contrast 15.9 mV, slope 1.17 mV/dB, weaker stage 711 mV
+     - met
    * - receiver
      - detect
      - ff, 1.62 V, 105 C, RC low
-     - contrast 4.5 mV, slope 0.56 mV/dB, weaker stage 124 mV
-     - contrast and swing fail
+     - contrast 11.1 mV, slope 0.99 mV/dB, weaker stage 659 mV
+     - met
    * - receiver
      - detect
      - tt, 1.98 V, 25 C
-     - contrast 21.4 mV, slope 0.48 mV/dB, weaker stage 838 mV
+     - contrast 24.0 mV, slope 0.43 mV/dB, weaker stage 1016 mV
      - slope fails
    * - receiver
      - detect
      - tt, 1.80 V, 105 C, RC high
-     - contrast 0.0 mV, slope 0.00 mV/dB, weaker stage 1.3 mV
-     - fails
+     - contrast 12.5 mV, slope 1.40 mV/dB, weaker stage 793 mV
+     - met
    * - pq_core bank
      - bank
-     - ss and ff, 1.62 V, 105 C
-     - lowest plate -0.37 and -0.36 V
-     - fails -0.3 V
-   * - pq_core bank
-     - bank
-     - tt 1.98 V; tt 105 C RC high
-     - -0.05 and -0.003 V
+     - all four
+     - lowest plate -28, -37, -47 and -27 mV
      - met
    * - pq_inject
      - inject
      - tt, 1.98 V, 25 C
-     - 1.986 V across an RF device at -10 dBm
-     - fails 1.98 V by 6 mV
+     - 1.987 V across an RF device at -10 dBm
+     - fails 1.98 V by 7 mV
    * - pq_inject
      - inject
      - the three other crossings
-     - 1.62 to 1.80 V
+     - 1.63 to 1.81 V
      - met
    * - pq_delay
      - delay
@@ -87,14 +90,14 @@ specification's.
    * - pq_bias, whole macro
      - powerdown
      - all four
-     - 0.027, 0.046, 0.019 and 0.033 uA
+     - 0.026, 0.046, 0.024 and 0.040 uA
      - met
 
-The hot crossings fail because stage 1 is below 1.5 times critical when hot
-(D1) and because the tanks keep the codes trimmed at the process corner's own
-temperature: at 105 C, and with the passives high at tt, the tanks sit off the
-carrier by more than the narrow regenerative bandwidth of a slow stage 1, so
-neither stage regenerates within an on-phase at -60 dBm. The slope at tt with
-1.98 V misses 0.5 mV/dB by 5 %, where the first cut read 0.237 mV/dB; the
-delay's supply pull is no longer the cause (0.16 half steps). These cases
-stand in `signoff/pending`.
+The hot crossings hold every row since stage 1 follows its mirror and reaches
+1.5 times critical everywhere, and since the bank covers them with a code to
+spare. Two cases fail and stand in `signoff/pending`. At tt with 1.98 V the
+recorded delay code 3 reads 0.43 mV/dB: stage 1 grows a little faster there,
+and the window between too little contrast and too little slope is about one
+and a half codes wide at tt (doc/failures.rst, Contrast under mismatch). The
+input stage puts 1.987 V across an RF device at -10 dBm with a 1.98 V supply,
+7 mV over the project's own limit. No change was tried for it.

@@ -59,11 +59,12 @@ says otherwise.
        22 ns in steps under half the window.
      - growth bench (tau1 and gain at every code's t_d); make trim's
        transistor sweep of contrast and slope over all 16 codes.
-     - Open (listed). tau1 is 3.7 ns at tt and ss. The window from stage 1's
-       gain at t_d (14 to 29.5 dB) lies at codes 12 to 15 at tt and 13 to 15
-       at ss, and no code reaches it at ff, while make trim takes codes 7, 9
-       and 5, where stage 1 gives 6.5, 7.1 and 4.3 dB. The window is to be
-       re-derived with the model.
+     - Open (listed under the model). tau1 is 2.45, 2.35 and 3.12 ns at tt,
+       ss and ff (growth bench). The window from stage 1's gain at t_d (14 to
+       29.5 dB) lies at codes 9 to 13, 11 to 14 and 10 to 15, while make
+       trim takes codes 3, 6 and 3, where stage 1 gives -0.1, 1.1 and 4.2
+       dB. The transistor sweep finds its best contrast and slope before
+       stage 1 grows, so the window is to be re-derived with the model.
    * - R5
      - The agreement figure was mostly stage 2's plateau, and single readings
        of det_out move by 9 % with the quench ripple.
@@ -104,9 +105,10 @@ says otherwise.
      - tank bench; make trim at the three corners.
      - Fixed. The units were resized from their extracted steps to about
        1 : 2.06 : 4.2, with their helper devices beside each row. The largest
-       step is 2.39, 2.46 and 2.46 % at tt, ss and ff (tank bench, extracted
-       core), at most 2.46 % at the crossings, and the codes are 3, 1 and 6,
-       with 1 or 6 at every crossing (doc/failures.rst, Uneven bank steps).
+       step is 2.42, 2.46 and 2.46 % at tt, ss and ff (make trim's tank
+       runs, extracted core) and at most 2.46 % at the crossings. The codes
+       are 3, 1 and 6 at the corners and 1, 6, 3 and 1 at the crossings
+       (doc/failures.rst, Uneven bank steps).
    * - R9
      - Tank 2 reflects tank 1's loss back, and at kQ = 1 stage 1 would not
        start at the fast corner.
@@ -114,9 +116,10 @@ says otherwise.
      - kQ about 0.13, and the critical current is taken with the other tank
        present.
      - coupled bench with stage 2 held off at ff_1v98_105 and at 1.62 V.
-     - Open (listed with D1). With stage 2 held off, stage 1 reaches 400 mV
-       after 30.3 ns at tt, 33.4 ns at ss and 39.5 ns at ff_1v98_105, and
-       peaks at 85 mV at ff with 1.62 V (coupled bench).
+     - Open (listed). With stage 2 held off, stage 1 reaches 400 mV after
+       22.5, 26.2 and 24.5 ns at tt, ss and ff and after 29.4 ns at ff with
+       1.62 V and 105 C (coupled bench), against 20 ns. Its slow tail edge
+       takes about 10 ns of that.
    * - R10
      - The carrier-off level rested on the source's noise alone, about 10 dB
        quieter than the receiver, so contrast read high.
@@ -150,9 +153,9 @@ says otherwise.
      - Stage 2's tail ramps over about 2 ns; detect with fixed-seed mismatch
        and random carrier phase; the kick in the model's sensitivity.
      - detect bench with mismatch samples; model bench.
-     - Still open (listed). The ramp is built and detect_short now runs 3
-       mismatch samples at tt and ss, but the carrier is locked to the quench
-       clock and the model is not built.
+     - Still open (listed under the model). The ramp is built and
+       detect_short runs 3 mismatch samples at tt and ss, but the carrier is
+       locked to the quench clock and the model is not built.
    * - C3
      - The common-gate device saw about 2.4 V from drain to source in every
        quench cycle at 1.98 V.
@@ -196,11 +199,13 @@ isolate a cause. No specification limit was eased.
      - Both pairs at least 1.5 times critical everywhere; the tail within
        10 % of the mirror ratio.
      - startup bench (stage1_margin, stage2_margin rows); crossings.
-     - Open (listed). Three attempts (doc/failures.rst) met the margin and
-       the mirror ratio but broke the contrast or the slope at tt, so the
-       first cut's stage 1 stands: 1.54, 1.65 and 1.31 times critical at tt,
-       ss and ff, 1.25 at ff with 1.62 V. Stage 2 is 1.77 or more at every
-       corner. detect at ff with 1.62 V: see doc/crossings.rst.
+     - Fixed, with one residue. A copy of the quench switch in the mirror's
+       diode leg, tails at a ratio of 180 and an 11 um stage-1 pair (fourth
+       attempt in doc/failures.rst). Stage 1 is 1.94, 2.06 and 1.69 times
+       critical at tt, ss and ff and at least 1.61 at the hot crossings,
+       stage 2 at least 1.77. The tail is 1.77 mA at tt against 1.80 mA from
+       the ratio and within 9 % at the three corners, but 15 % low (1.54 mA)
+       at ff with 1.62 V and 105 C. It is listed.
    * - D2
      - t_d follows vdd: 9.18 / 9.91 / 11.09 ns at 1.62 / 1.80 / 1.98 V, and
        detect at tt with 1.98 V reads 0.237 mV/dB.
@@ -237,10 +242,10 @@ isolate a cause. No specification limit was eased.
        pfets with long L; switches widened to 42, 66 and 120 um; plate
        spines kept short.
      - bank bench at ff_1v98_105, and at the corners and crossings.
-     - Fixed, with one residue. On-state unit Q is 39 to 51 at ff, 36 to 42
-       at tt and 32 to 45 at ss (extracted core), against 30. The lowest
-       plate is -42 mV at ff. The largest voltage across a bank device is
-       2.021 V at 1.98 V, 41 mV over vdd, from the ripple that an on unit's
+     - Fixed, with one residue. On-state unit Q is 39 to 51 at ff, 36 to 43
+       at tt and 32 to 44 at ss (extracted core), against 30. The lowest
+       plate is -37 mV at ff. The largest voltage across a bank device is
+       2.017 V at 1.98 V, 37 mV over vdd, from the ripple that an on unit's
        switch resistance leaves on its plates. It is listed.
    * - D6
      - make trim chose the edge of its window at ss and ff.
@@ -256,8 +261,11 @@ isolate a cause. No specification limit was eased.
      - function_mismatch row on a short detect deck, 3 samples at tt and
        ss; the trim holds the slope half a step past the chosen delay.
      - detect_short bench; tests/test_trim_choice.py.
-     - Met: 14.7 to 15.8 mV at tt and 10.0 to 11.2 mV at ss. The ss margin
-       is thin.
+     - Open (listed). With the stronger stage 1 the samples give 18.9, 20.1
+       and 3.9 mV at tt and 17.4, 14.7 and 9.6 mV at ss. The contrast rises
+       from 10.5 to 21.1 mV over the one code below the trimmed one, so a
+       sample that grows a little late loses most of it. Three attempts are
+       recorded in doc/failures.rst (Contrast under mismatch).
    * - D8
      - On a loaded machine every rx and detect run hit its 30-minute limit.
      - medium
@@ -271,10 +279,12 @@ isolate a cause. No specification limit was eased.
      - g2 - g1 at least 2 kappa, or stage 1 on its slow edge until stage 2
        saturates.
      - coupled bench.
-     - Stage 1 was not raised (D1), so the failing case does not arise. g2 -
-       g1 is 0.19, 0.27 and 0.18 per ns at tt, ss and ff against 2 kappa =
-       0.2 per ns, 5 to 10 % short at tt and ff, and no null appears
-       (smallest stage-2 envelope 1.01 to 1.03 times its value at t_d).
+     - Met at tt and ss, 5 % short at ff. With stage 1 at 1.69 to 2.07
+       times critical, g2 - g1 is 0.31, 0.33 and 0.19 per ns at tt, ss and
+       ff against 2 kappa = 0.2 per ns, and 0.22 at ff with 1.62 V (coupled
+       bench). Stage 2's envelope dips to 0.71 of its t_d value at tt before
+       it grows, and to 0.99, 1.02 and 0.89 at ss, ff and the fast-hot
+       crossing. detect meets its rows at all of them.
    * - D10
      - An R C delay moves 1.22 and 0.81 times with the passives while
        stage 1's growth moves otherwise, so the line cannot be sized at both
@@ -284,9 +294,9 @@ isolate a cause. No specification limit was eased.
        and moves with the same passives as stage 1's res_high_po and MIM
        ramp.
      - growth bench (window width in codes); delay_span.
-     - The recorded delays are 11.48, 15.44 and 8.88 ns with 7, 6 and 5
-       codes to spare (nominal sample). The growth window is 4 and 3 codes
-       wide at tt and ss and empty at ff (R4).
+     - The recorded delays are 7.83, 12.10 and 7.43 ns with 3, 6 and 3
+       codes to spare in every mismatch sample. The growth bench's window is
+       5, 4 and 6 codes wide at tt, ss and ff (R4).
    * - D11
      - The delay rule allowed a level that follows vdd, and CI runs each
        corner at one supply.

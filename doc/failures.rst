@@ -97,12 +97,22 @@ with both noise sources in the detect bench (schematic, one seed):
    at ff with 1.62 V met both rows (11.9 mV, 0.57 mV/dB), but at tt the
    slope stayed at 0.29 to 0.44 mV/dB over codes 1 to 6.
 
-The first cut's stage 1 is kept. It meets the rows at the three corners, and
-with the full noise sources its slope at tt is 0.90 to 1.0 mV/dB at codes 2
-to 4. The contrast and slope depend on stage 1's tuning as much as on its
-strength: moving tank 1 by 2 % with the same circuit took the contrast from
-13 mV to 2 mV, because the carrier then falls outside the narrow
-regenerative bandwidth that a slow stage 1 gives.
+The first cut's stage 1 was kept at that point. The contrast and slope depend
+on stage 1's tuning as much as on its strength: moving tank 1 by 2 % with the
+same circuit took the contrast from 13 mV to 2 mV, because the carrier then
+falls outside the narrow regenerative bandwidth that a slow stage 1 gives.
+
+4. After the bank was rebuilt (unit Q above 30, even steps), the quench
+   switch got a copy in the mirror's diode leg at the mirror ratio (0.42 by
+   0.5 um), both tails a ratio of 180 (1.77 mA at tt), and stage 1 an 11 um
+   pair. Stage 1 is then 1.94, 2.06 and 1.69 times critical at tt, ss and
+   ff and 1.61 to 1.71 at the hot crossings (startup bench, extracted core).
+   On the extracted core at tt, detect gave 21.0 mV and 0.77 mV/dB at delay
+   code 3, 23.3 mV and 0.55 mV/dB at code 4, and a slope of 0.24 to 0.41
+   mV/dB at codes 5 to 8, so the stronger stage needs a shorter delay. At
+   the hot crossings with 1.62 V it gave 12.5 mV and 0.88 mV/dB (ff) and
+   28.5 mV and 0.57 mV/dB (ss). This circuit is kept, and make trim sets
+   the shorter delay codes.
 
 Stage-2 noise lowers the contrast
 ---------------------------------
@@ -115,10 +125,13 @@ Hot crossings
 -------------
 With the codes trimmed at each process corner's own temperature, detect at
 105 C gave no usable contrast: 0.2 mV at ss with 1.62 V, 4.5 mV at ff with
-1.62 V and 0.0 mV at tt with the passives high (make crossings). Stage 1 is
-only 1.20 to 1.26 times critical there, and the tanks sit off the carrier by
+1.62 V and 0.0 mV at tt with the passives high (make crossings). Stage 1 was
+only 1.20 to 1.26 times critical there, and the tanks sat off the carrier by
 more than the regenerative bandwidth of a slow stage 1, so neither stage
-reaches its limit within an on-phase. Not fixed yet; the cases are listed.
+reached its limit within an on-phase. Trimming the tank codes at the crossing
+alone did not mend it (0.85 mV at ss, 4.7 mV at tt with the passives high,
+first bank and stage 1). The stronger stage 1 of attempt 4 above did, and the
+crossings now take the tank codes that the tank bench picks at each of them.
 
 Extracted tanks below the carrier
 ---------------------------------
@@ -163,4 +176,24 @@ swung to -0.35 V on the tank's swing. The divider's supply switch dropped
 0.49 V, which left the mid-rail at 0.57 V, and the plate pull-ups
 (pfet_01v8, gate at vss) were then below threshold. The pull-ups were changed
 to pfet_01v8_lvt and the divider switch widened from 0.42 um to 1 um. The
-lowest plate is now -0.3 mV at that crossing and -47 mV at ss_1v62_m40.
+lowest plate is now -28 mV at that crossing (make crossings) and -41 mV at
+ss_1v62_m40 (bank bench).
+
+Contrast under mismatch
+-----------------------
+With the stronger stage 1 and the trimmed delay codes, the short detect deck
+gave 18.9, 20.1 and 3.9 mV in its three mismatch samples at tt and 17.4,
+14.7 and 9.6 mV at ss, against 10 mV (signoff run of pirquench.toml). At tt
+the contrast rises from 10.5 mV at delay code 2 to 21.1 mV at code 3, so a
+sample whose stage 1 grows a little later or whose delay is a little short
+loses most of it. Three ways were tried at tt:
+
+1. The trimmed code 3: 3.9 mV in sample 3.
+2. Code 4 with the same samples: 22.6 to 26.6 mV. Its log slope is 0.545
+   mV/dB and falls to 0.48 half a step later, so the trim's rule, which holds
+   the slope over the delay's mismatch spread, does not take it.
+3. A stage-1 ramp capacitor 1.6 times larger, to slow stage 1 through the
+   window. The window moved to codes 6 to 8, but the contrast still rose from
+   10.4 to 18.0 mV over one code, so the edge stayed as steep. Not kept.
+
+The row stands unmet (listed) with the trimmed codes.

@@ -21,14 +21,14 @@ The core (pq_core) is drawn and every row below runs on its extracted netlist, w
 
 | Row | Specification's limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
-| function_typical, -60 dBm contrast | at least 10 mV | 17.2 mV | CI, pirquench.toml, detect, tt_1v80_25; extracted core |
-| function, -60 dBm contrast | at least 10 mV | 14.9 mV, 12.5 mV | CI, pirquench.toml, detect, ss_1v62_m40 and ff_1v98_105; extracted core |
-| log_slope | at least 0.5 mV/dB | 0.61, 0.75, 0.65 mV/dB | CI, pirquench.toml, detect, tt, ss, ff; extracted core |
-| stage_swing, weaker stage | at least 400 mV | 691 mV | CI, pirquench.toml, detect, ss_1v62_m40; extracted core |
-| rx_power | at most 6 mW | 3.07 mW | CI, pirquench.toml, rx, tt_1v80_25; extracted core |
-| wakeup_time | at most 2 us | 1.61, 1.90, 1.43 us | CI, pirquench.toml, rx, tt, ss, ff; extracted core |
-| powerdown_current, vdd and ibias | at most 2 uA | 0.051 uA | CI, pirquench.toml, powerdown, ff_1v98_105; extracted core |
-| delay_span, codes to spare | at least 2 | 7, 6, 5 in every one of 20 mismatch samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
+| function_typical, -60 dBm contrast | at least 10 mV | 21.1 mV | CI, pirquench.toml, detect, tt_1v80_25; extracted core |
+| function, -60 dBm contrast | at least 10 mV | 18.9 mV, 19.2 mV | CI, pirquench.toml, detect, ss_1v62_m40 and ff_1v98_105; extracted core |
+| log_slope | at least 0.5 mV/dB | 0.77, 1.22, 0.60 mV/dB | CI, pirquench.toml, detect, tt, ss, ff; extracted core |
+| stage_swing, weaker stage | at least 400 mV | 751 mV | CI, pirquench.toml, detect, ss_1v62_m40; extracted core |
+| rx_power | at most 6 mW | 3.52 mW | CI, pirquench.toml, rx, tt_1v80_25; extracted core |
+| wakeup_time | at most 2 us | 1.56, 1.86, 1.35 us | CI, pirquench.toml, rx, tt, ss, ff; extracted core |
+| powerdown_current, vdd and ibias | at most 2 uA | 0.052 uA | CI, pirquench.toml, powerdown, ff_1v98_105; extracted core |
+| delay_span, codes to spare | at least 2 | 3, 6, 3 in every one of 20 mismatch samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | CI, pirquench.toml, sequencer command; RTL in Icarus |
 | sensitivity, sensitivity_stretch (-80 dBm), model_agreement | -68 dBm, -80 dBm, 15 % | not built yet | model and agree benches, not built |
 | sequencer slack and routing | 0 ns, 0 violations | not built yet | flow bench, not built |
@@ -37,26 +37,26 @@ The project adds rows of its own. They are not the specification's, and they hol
 
 | Row | Limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
-| function_mismatch, every sample | at least 10 mV | 14.7 to 15.8 mV, 10.0 to 11.2 mV | CI, pirquench.toml, detect_short, 3 samples at tt and at ss; extracted core |
+| function_mismatch, every sample | at least 10 mV | 18.9, 20.1 and 3.9 mV; 17.4, 14.7 and 9.6 mV (not met) | CI, pirquench.toml, detect_short, 3 samples at tt and at ss; extracted core |
 | delay_supply_pull | at most 1 half step | at most 0.29, 0.48, 0.41 over 20 samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
-| stage2_margin | at least 1.5 | 2.10, 2.23, 1.77 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
-| stage1_margin | at least 1.5 | 1.54, 1.65, 1.31 (not met at ff) | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
+| stage2_margin | at least 1.5 | 2.15, 2.28, 1.87 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
+| stage1_margin | at least 1.5 | 1.95, 2.07, 1.69 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
 
-The rows not built yet and stage1_margin stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. `signoff run signoff/core.toml` signs off the drawn core alone: DRC in both decks, LVS, extraction and its own row (the weaker stage's amplitude with the tails held on) at three corners.
+The rows not built yet and function_mismatch stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. `signoff run signoff/core.toml` signs off the drawn core alone: DRC in both decks, LVS, extraction and its own row (the weaker stage's amplitude with the tails held on) at three corners.
 
 The block benches carry no rows, and CI does not run them. They were run with `signoff sim signoff/pirquench.toml BENCH --corner CORNER` at the recorded codes, with pq_core extracted wherever the bench contains it.
 
 | Bench | Figures | Corner; netlist |
 |---|---|---|
-| tank | resonance at the critical tail current 2.452 GHz (tank 1) and 2.458 GHz (tank 2) at code 3, largest step 2.7 % (3.0 % at ff) | tt_1v80_25; extracted core |
-| core, tails held on | stage 1 843 mV against (4/pi) I Rp_eff = 833 mV at 1.46 mA, stage 2 1119 mV against 1034 mV at 1.78 mA | tt_1v80_25; extracted core |
-| startup | stage 1 at 1.54, 1.65 and 1.31 times critical, stage 2 at 2.10, 2.23 and 1.77 | tt, ss, ff; extracted core |
-| growth | tau1 3.7 ns; stage-1 gain at the recorded t_d 6.5, 7.1 and 4.3 dB | tt, ss, ff; extracted core |
-| coupled | growth 0.22 and 0.41 per ns after t_d at tt, 0.18 and 0.45 at ss, 0.12 and 0.30 at ff, no null (1.03, 1.01, 1.01) | tt, ss, ff; extracted core |
-| bank | on-state unit Q 18 to 19, largest voltage across a bank device 2.019 V, lowest plate -39 mV | ff_1v98_105; extracted core |
+| tank | resonance at the critical tail current 2.466 GHz (tank 1) and 2.462 GHz (tank 2) at code 3, largest step 2.42 % (2.46 % at ss and ff) | tt_1v80_25 (make trim); extracted core |
+| core, tails held on | stage 1 1069 mV against (4/pi) I Rp_eff = 1042 mV at 1.78 mA, stage 2 1118 mV against 1071 mV at 1.79 mA | tt_1v80_25; extracted core |
+| startup | stage 1 at 1.95, 2.07 and 1.69 times critical, stage 2 at 2.15, 2.28 and 1.87 | tt, ss, ff (signoff run); extracted core |
+| growth | tau1 2.45, 2.35 and 3.12 ns; stage-1 gain at the recorded t_d -0.1, 1.1 and 4.2 dB; the 14 to 29.5 dB window at codes 9 to 13, 11 to 14 and 10 to 15 | tt, ss, ff; extracted core |
+| coupled | growth 0.30 and 0.61 per ns after t_d at tt, 0.31 and 0.64 at ss, 0.25 and 0.44 at ff; stage 2 dips to 0.71, 0.99 and 1.02 of its t_d level; stage 1 alone reaches 400 mV after 22.5, 26.2 and 24.5 ns | tt, ss, ff; extracted core |
+| bank | on-state unit Q 39 to 51 (36 to 43 at tt, 32 to 44 at ss), largest voltage across a bank device 2.017 V, lowest plate -37 mV | ff_1v98_105; extracted core |
 | detector | det_raw rises 351 mV during a 0.5 V burst a side, tau 398 ns | tt_1v80_25; schematic (pq_detector alone) |
 | inject | input resistance 83, 72 and 99 ohm (S11 -12.2, -14.9 and -9.6 dB), 1.04 mA with the dummy | tt, ss, ff; extracted core |
-| noise | input 3.34 nV/rtHz and tank 2 7.0 pA/rtHz at regeneration start | tt_1v80_25; extracted core |
+| noise | input 3.34 nV/rtHz and tank 2 6.93 pA/rtHz at regeneration start | tt_1v80_25 (make trim); extracted core |
 
 ## Running it
 
@@ -108,11 +108,11 @@ bias_en follows en at once. en is synchronised in two flops on rising edges of c
 
 | Corner | Tank 1 code | Tank 2 code | Delay code | t_d (ns) | -60 dBm contrast (mV) | Log slope (mV/dB) |
 |---|---|---|---|---|---|---|
-| tt_1v80_25 | 3 | 3 | 7 | 11.48 | 16.3 | 0.62 |
-| ss_1v62_m40 | 1 | 1 | 9 | 15.44 | 14.9 | 0.75 |
-| ff_1v98_105 | 6 | 6 | 5 | 8.88 | 12.5 | 0.66 |
+| tt_1v80_25 | 3 | 3 | 3 | 7.83 | 21.1 | 0.77 |
+| ss_1v62_m40 | 1 | 1 | 6 | 12.10 | 18.9 | 1.22 |
+| ff_1v98_105 | 6 | 6 | 3 | 7.43 | 19.2 | 0.60 |
 
-At tt, code 8 gives more contrast (18.8 mV) at 0.52 mV/dB, but half a step later its slope falls to 0.48 mV/dB, so code 7 is taken. The sweep's tt points were simulated before the extracted fingers were merged, which moves the tt figures slightly (17.2 mV and 0.61 mV/dB at code 7 in CI); the ss and ff points agree with CI.
+At tt, code 4 gives more contrast (23.4 mV) at 0.55 mV/dB, but half a step later its slope falls to 0.48 mV/dB, so code 3 is taken. At ss, code 7 gives 32.4 mV at 0.48 mV/dB, below the bar. The sweep was run by `make trim` on the committed design.
 
 The sweep shows the two-stage technique. The contrast rises with the delay while stage 2 samples a stage 1 that has not yet lifted the carrier above the noise, and the log slope falls as stage 1 saturates on the -40 dBm carrier before stage 2 starts. The contrast also depends strongly on how closely tank 1 sits on the carrier: stage 1 grows slowly near critical, so its regenerative bandwidth is only tens of MHz, and a tank 2 % off the carrier lost most of its contrast in the design work (doc/failures.rst).
 
@@ -120,20 +120,20 @@ The sweep shows the two-stage technique. The contrast rises with the delay while
 
 ## Layout
 
-`make layout` draws pq_core with `layout/pq_core.tcl` (Magic, the kit's device generators, wiring by coordinates), runs `signoff run signoff/core.toml` and renders the picture below. The core is 152.6 um by 107.3 um (16,384 um2), the two stages mirrored about the centre line, each with a common-centroid pair between dummies, its bank on the tank's axis and its tank capacitor at the top edge, where the tank ports sit on top metal. Magic writes every finger as its own device, which makes a receiver transient three times slower, so `make build` merges parallel fingers back into devices with nf (`scripts/merge_fingers.py`), and the receiver benches simulate that netlist. Its capacitance is Magic's, unchanged.
+`make layout` draws pq_core with `layout/pq_core.tcl` (Magic, the kit's device generators, wiring by coordinates), runs `signoff run signoff/core.toml` and renders the picture below. The core is 154.3 um by 114.4 um (17,670 um2), the two stages mirrored about the centre line, each with a common-centroid pair between dummies, its bank on the tank's axis and its tank capacitor at the top edge, where the tank ports sit on top metal. Magic writes every finger as its own device, which makes a receiver transient three times slower, so `make build` merges parallel fingers back into devices with nf (`scripts/merge_fingers.py`), and the receiver benches simulate that netlist. Its capacitance is Magic's, unchanged.
 
-The extracted wiring and MIM fringe add about 75 fF to each tank node, so the tank capacitors are smaller than the schematic needs (cfix 15.46 and 15.50 um against 16.22 and 16.38). A run on the schematic core therefore tunes about 4.5 % high and is not representative.
+The extracted wiring and MIM fringe add capacitance to each tank node (about 75 fF when first measured), so the tank capacitors (cfix 14.67 and 14.83 um) are sized for the extracted core. A run on the schematic core therefore tunes high and is not representative. Each bank unit keeps its helper devices beside its own row, because long plate wiring took a third of a unit's step and its Q (doc/failures.rst).
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
-| rx_power at tt | 3.03 mW (first cut) | 3.07 mW |
-| log_slope at tt, ss, ff | 0.64, 0.55, 0.68 mV/dB (first cut, input noise only) | 0.61, 0.75, 0.65 mV/dB |
+| rx_power at tt | 3.03 mW (first cut) | 3.52 mW |
+| log_slope at tt, ss, ff | 0.64, 0.55, 0.68 mV/dB (first cut, input noise only) | 0.77, 1.22, 0.60 mV/dB |
 
 ![pq_core layout](doc/pq_core_layout.png)
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at slow and hot with 1.62 V, fast and hot with 1.62 V, typical with 1.98 V, and typical transistors at 105 C with passives high, each at the codes of its process corner. Its configuration is `crossings/pirquench_crossings.toml`, kept out of `signoff/` because CI runs every configuration there. `doc/crossings.rst` records the last run. The delay line, the power-down current and the typical 1.98 V case (but for a 5 % short slope) hold there, while the hot crossings fail: stage 1 is below 1.5 times critical when hot, and the tanks, trimmed at the process corner's own temperature, drift off the narrow regenerative bandwidth. These cases stand in `signoff/pending`.
+`make crossings` runs each block's shortest bench once, outside CI, at slow and hot with 1.62 V, fast and hot with 1.62 V, typical with 1.98 V, and typical transistors at 105 C with passives high. Each crossing takes the tank codes that the tank bench picks there, as a part trimmed at that point would, and the delay code of its process corner. Its configuration is `crossings/pirquench_crossings.toml`, kept out of `signoff/` because CI runs every configuration there. `doc/crossings.rst` records the last run. Every hot crossing meets its rows. At tt with 1.98 V the log slope is 0.43 mV/dB, and the input stage puts 1.987 V across an RF device at -10 dBm, 7 mV over the project's own limit. Both stand in `signoff/pending`.
 
 ## Simulation cost
 
@@ -141,16 +141,16 @@ Every ngspice run uses one thread. The CI run took 15.0 minutes on a quiet 8-cor
 
 | Bench | What runs | Simulated | CPU minutes |
 |---|---|---|---|
-| rx | whole receiver, 32 quench periods | 3.3 us | 7.8 at most, 23.4 for three corners |
-| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | 6.5 at most, 19.0 for three corners |
-| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss | 1.48 us | 4.7 at most, 26.6 for six samples |
-| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs a sample | 0.7 at most, 26.1 for 60 samples |
-| powerdown | two macros, cold and after four quench periods | 10.7 us | 2.6 |
+| rx | whole receiver, 32 quench periods | 3.3 us | 8.3 at most, 24.3 for three corners |
+| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | 6.6 at most, 19.1 for three corners |
+| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss | 1.48 us | 5.0 at most, 28.4 for six samples |
+| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs a sample | 0.7 at most, 27.5 for 60 samples |
+| powerdown | two macros, cold and after four quench periods | 10.7 us | 2.7 |
 | startup, sequencer | balanced pairs; Icarus testbench | | under 0.5 |
 | growth, coupled, tank, core, bank, noise, detector, inject, inject_noise | block benches, outside CI | | 1 to 3 each |
 
-Before the fingers were merged, a detect run on the extracted core took 11 to 15 CPU minutes. `make trim` ran 22 detect points, most of them before the merge, and took about 45 minutes on 8 cores. `make crossings` took about 7 minutes.
+Before the fingers were merged, a detect run on the extracted core took 11 to 15 CPU minutes. The last `make trim` ran 15 detect points and took about 20 minutes on 8 cores, and `make crossings` about 10 minutes.
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. The Python model (and with it the rows sensitivity, sensitivity_stretch and model_agreement), the sequencer's OpenROAD flow, the datasheet and the model's fault are not built yet. Stage 1 stays below 1.5 times critical when hot (stage1_margin), because every way of raising it that was tried broke the contrast or the slope at tt (doc/failures.rst), and the receiver fails at the hot crossings (doc/crossings.rst). The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
+Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. The Python model (and with it the rows sensitivity, sensitivity_stretch and model_agreement), the sequencer's OpenROAD flow, the datasheet and the model's fault are not built yet. The short detect deck misses 10 mV in one of three mismatch samples at tt (3.9 mV) and at ss (9.6 mV), because the best delay sits on a steep edge of the contrast (function_mismatch, three attempts in doc/failures.rst). At the crossings the log slope at tt with 1.98 V and the input stage's stress at -10 dBm with 1.98 V miss (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, and stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
