@@ -284,7 +284,8 @@ isolate a cause. No specification limit was eased.
        ff against 2 kappa = 0.2 per ns, and 0.22 at ff with 1.62 V (coupled
        bench). Stage 2's envelope dips to 0.71 of its t_d value at tt before
        it grows, and to 0.99, 1.02 and 0.89 at ss, ff and the fast-hot
-       crossing. detect meets its rows at all of them.
+       crossing. detect meets its rows at all of them. The ff gap is
+       listed.
    * - D10
      - An R C delay moves 1.22 and 0.81 times with the passives while
        stage 1's growth moves otherwise, so the line cannot be sized at both

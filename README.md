@@ -137,7 +137,7 @@ The extracted wiring and MIM fringe add capacitance to each tank node (about 75 
 
 ## Simulation cost
 
-Every ngspice run uses one thread. The CI run took 15.0 minutes on a quiet 8-core machine (100 CPU minutes), both configurations and the three faults included. The times below are ngspice's analysis time in that run, on the extracted core with its fingers merged.
+Every ngspice run uses one thread. Clean-clone CI runs of the previous design took 13.1 to 15.0 minutes on a quiet 8-core machine (88 to 100 CPU minutes), both configurations and the three faults included. The times below are ngspice's analysis time in a `signoff run signoff/pirquench.toml` of this design, on the extracted core with its fingers merged.
 
 | Bench | What runs | Simulated | CPU minutes |
 |---|---|---|---|
