@@ -23,6 +23,7 @@ XPI2 cgate bias_off pmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XNI cgate bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + as=0.15 ad=0.15 ps=1.58 pd=1.58 $ static load only
 XCC cgate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, AC ground shared by both cascodes
+XRL cgate vss vss sky130_fd_pr__res_high_po w=0.35 l=95 $ 100 k through the pull-ups holds cgate below vdd, so its tank ripple never lifts it over vdd
 Cpm pmid vss 1f $ wire load
 
 * input device and cascode

@@ -5,9 +5,10 @@ Crossings
 the specification's ranges, with pq_core extracted. Each crossing takes the
 tank codes that the tank bench picks there, as a part trimmed at that point
 would, and the delay code of its process corner. The table records the run of
-the committed design on 2026-12-21 (`signoff run
-crossings/pirquench_crossings.toml`, verdict SIGNOFF FAIL), labelled by
-reading each record of its `spec/values.csv`. The tank codes come from
+2026-12-21 (`signoff run crossings/pirquench_crossings.toml`, verdict SIGNOFF
+FAIL), labelled by reading each record of its `spec/values.csv`. That run had
+the committed design but for the input stage's cascode-gate resistor, added
+afterwards, and the inject rows come from a run after it. The tank codes come from
 `signoff sim crossings/pirquench_crossings.toml tank` on the same design,
 because signoff runs no bench without a row. The limits of stage1_margin,
 stage2_margin, bank_plate_low, inject_stress and delay_supply_pull are the
@@ -75,12 +76,12 @@ project's own; the others are the specification's.
    * - pq_inject
      - inject
      - tt, 1.98 V, 25 C
-     - 1.987 V across an RF device at -10 dBm
-     - fails 1.98 V by 7 mV
+     - 1.9804 V across a bias device at -10 dBm
+     - fails 1.98 V by 0.4 mV
    * - pq_inject
      - inject
      - the three other crossings
-     - 1.63 to 1.81 V
+     - 1.62 to 1.80 V
      - met
    * - pq_delay
      - delay
@@ -99,5 +100,10 @@ spare. Two cases fail and stand in `signoff/pending`. At tt with 1.98 V the
 recorded delay code 3 reads 0.43 mV/dB: stage 1 grows a little faster there,
 and the window between too little contrast and too little slope is about one
 and a half codes wide at tt (doc/failures.rst, Contrast under mismatch). The
-input stage puts 1.987 V across an RF device at -10 dBm with a 1.98 V supply,
-7 mV over the project's own limit. No change was tried for it.
+input stage put 1.987 V across its cascode gate's pull-down at -10 dBm with a
+1.98 V supply, from the tank's ripple on a gate held at vdd. A resistor now
+holds that gate about 60 mV below vdd, and the inject rows above come from
+`signoff sim crossings/pirquench_crossings.toml inject` after that change.
+The largest voltage is then 1.9804 V, from a 0.4 mV ripple on bias_off across
+the gate of a pull-up whose source sits at vdd, still 0.4 mV over the
+project's own limit.

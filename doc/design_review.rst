@@ -201,9 +201,9 @@ isolate a cause. No specification limit was eased.
      - startup bench (stage1_margin, stage2_margin rows); crossings.
      - Fixed, with one residue. A copy of the quench switch in the mirror's
        diode leg, tails at a ratio of 180 and an 11 um stage-1 pair (fourth
-       attempt in doc/failures.rst). Stage 1 is 1.94, 2.06 and 1.69 times
-       critical at tt, ss and ff and at least 1.61 at the hot crossings,
-       stage 2 at least 1.77. The tail is 1.77 mA at tt against 1.80 mA from
+       attempt in doc/failures.rst). Stage 1 is 1.95, 2.07 and 1.70 times
+       critical at tt, ss and ff (CI) and at least 1.61 at the hot
+       crossings, stage 2 at least 1.77. The tail is 1.77 mA at tt against 1.80 mA from
        the ratio and within 9 % at the three corners, but 15 % low (1.54 mA)
        at ff with 1.62 V and 105 C. It is listed.
    * - D2
@@ -261,8 +261,9 @@ isolate a cause. No specification limit was eased.
      - function_mismatch row on a short detect deck, 3 samples at tt and
        ss; the trim holds the slope half a step past the chosen delay.
      - detect_short bench; tests/test_trim_choice.py.
-     - Open (listed). With the stronger stage 1 the samples give 18.9, 20.1
-       and 3.9 mV at tt and 17.4, 14.7 and 9.6 mV at ss. The contrast rises
+     - Open (listed). With the stronger stage 1 the samples give 22.4, 15.0
+       and 13.3 mV at tt and 23.3, 9.98 and 14.1 mV at ss (3.9 mV at tt
+       before the input stage's last change). The contrast rises
        from 10.5 to 21.1 mV over the one code below the trimmed one, so a
        sample that grows a little late loses most of it. Three attempts are
        recorded in doc/failures.rst (Contrast under mismatch).

@@ -196,4 +196,19 @@ loses most of it. Three ways were tried at tt:
    window. The window moved to codes 6 to 8, but the contrast still rose from
    10.4 to 18.0 mV over one code, so the edge stayed as steep. Not kept.
 
-The row stands unmet (listed) with the trimmed codes.
+The row stands unmet (listed) with the trimmed codes. After the input stage's
+cascode-gate resistor was added (Input stage stress at 1.98 V), the same deck
+gave 22.4, 15.0 and 13.3 mV at tt and 23.3, 9.98 and 14.1 mV at ss, so the
+figures of one sample move by several mV with a small change elsewhere, and
+the worst is still just below 10 mV.
+
+Input stage stress at 1.98 V
+----------------------------
+At tt with 1.98 V and -10 dBm (make crossings) the cascode gate's pull-down
+saw 1.987 V. The cascode gate is held at vdd by two pfets, and the tank's
+swing rippled it 7 mV above vdd through the cascodes. A 100 k res_high_po
+from the cascode gate to vss now draws 18 uA through the pfets, which holds
+the gate about 60 mV below vdd. The largest voltage is then 1.9804 V, a
+0.4 mV ripple on bias_off across the gate of a pfet whose source is at vdd,
+so the project's own limit of 1.98 V is still missed by 0.4 mV. The input
+resistance moved from 83 to 84 ohm at tt.

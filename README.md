@@ -5,7 +5,7 @@ pirquench is a SKY130 hard macro that wakes a sensor-node chip on a 2.44 GHz on-
 ```
                  +------------------------ pq_analog ------------------------+
  rf_in --> pq_inject --> tank 1 ==k== tank 2 --> pq_detector --> det_out      |
-           (CG, 72-99 ohm)   |  pq_core    |       (SF, 400 kHz RC)             |
+           (CG, 74-101 ohm)  |  pq_core    |       (SF, 400 kHz RC)             |
                            |  stage 1    stage 2                               |
                            q1            q2                                    |
  ibias --> pq_bias --> 10 uA to every block (pin opened by bias_en)           |
@@ -21,12 +21,12 @@ The core (pq_core) is drawn and every row below runs on its extracted netlist, w
 
 | Row | Specification's limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
-| function_typical, -60 dBm contrast | at least 10 mV | 21.1 mV | CI, pirquench.toml, detect, tt_1v80_25; extracted core |
-| function, -60 dBm contrast | at least 10 mV | 18.9 mV, 19.2 mV | CI, pirquench.toml, detect, ss_1v62_m40 and ff_1v98_105; extracted core |
-| log_slope | at least 0.5 mV/dB | 0.77, 1.22, 0.60 mV/dB | CI, pirquench.toml, detect, tt, ss, ff; extracted core |
-| stage_swing, weaker stage | at least 400 mV | 751 mV | CI, pirquench.toml, detect, ss_1v62_m40; extracted core |
-| rx_power | at most 6 mW | 3.52 mW | CI, pirquench.toml, rx, tt_1v80_25; extracted core |
-| wakeup_time | at most 2 us | 1.56, 1.86, 1.35 us | CI, pirquench.toml, rx, tt, ss, ff; extracted core |
+| function_typical, -60 dBm contrast | at least 10 mV | 18.0 mV | CI, pirquench.toml, detect, tt_1v80_25; extracted core |
+| function, -60 dBm contrast | at least 10 mV | 23.9 mV, 19.6 mV | CI, pirquench.toml, detect, ss_1v62_m40 and ff_1v98_105; extracted core |
+| log_slope | at least 0.5 mV/dB | 0.75, 0.96, 0.57 mV/dB | CI, pirquench.toml, detect, tt, ss, ff; extracted core |
+| stage_swing, weaker stage | at least 400 mV | 705 mV | CI, pirquench.toml, detect, ss_1v62_m40; extracted core |
+| rx_power | at most 6 mW | 3.51 mW | CI, pirquench.toml, rx, tt_1v80_25; extracted core |
+| wakeup_time | at most 2 us | 1.55, 1.86, 1.35 us | CI, pirquench.toml, rx, tt, ss, ff; extracted core |
 | powerdown_current, vdd and ibias | at most 2 uA | 0.052 uA | CI, pirquench.toml, powerdown, ff_1v98_105; extracted core |
 | delay_span, codes to spare | at least 2 | 3, 6, 3 in every one of 20 mismatch samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | CI, pirquench.toml, sequencer command; RTL in Icarus |
@@ -37,10 +37,10 @@ The project adds rows of its own. They are not the specification's, and they hol
 
 | Row | Limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
-| function_mismatch, every sample | at least 10 mV | 18.9, 20.1 and 3.9 mV; 17.4, 14.7 and 9.6 mV (not met) | CI, pirquench.toml, detect_short, 3 samples at tt and at ss; extracted core |
+| function_mismatch, every sample | at least 10 mV | 22.4, 15.0 and 13.3 mV; 23.3, 9.98 and 14.1 mV (not met) | CI, pirquench.toml, detect_short, 3 samples at tt and at ss; extracted core |
 | delay_supply_pull | at most 1 half step | at most 0.29, 0.48, 0.41 over 20 samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
 | stage2_margin | at least 1.5 | 2.15, 2.28, 1.87 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
-| stage1_margin | at least 1.5 | 1.95, 2.07, 1.69 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
+| stage1_margin | at least 1.5 | 1.95, 2.07, 1.70 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
 
 The rows not built yet and function_mismatch stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. `signoff run signoff/core.toml` signs off the drawn core alone: DRC in both decks, LVS, extraction and its own row (the weaker stage's amplitude with the tails held on) at three corners.
 
@@ -55,7 +55,7 @@ The block benches carry no rows, and CI does not run them. They were run with `s
 | coupled | growth 0.30 and 0.61 per ns after t_d at tt, 0.31 and 0.64 at ss, 0.25 and 0.44 at ff; stage 2 dips to 0.71, 0.99 and 1.02 of its t_d level; stage 1 alone reaches 400 mV after 22.5, 26.2 and 24.5 ns | tt, ss, ff; extracted core |
 | bank | on-state unit Q 39 to 51 (36 to 43 at tt, 32 to 44 at ss), largest voltage across a bank device 2.017 V, lowest plate -37 mV | ff_1v98_105; extracted core |
 | detector | det_raw rises 351 mV during a 0.5 V burst a side, tau 398 ns | tt_1v80_25; schematic (pq_detector alone) |
-| inject | input resistance 83, 72 and 99 ohm (S11 -12.2, -14.9 and -9.6 dB), 1.04 mA with the dummy | tt, ss, ff; extracted core |
+| inject | input resistance 84, 74 and 101 ohm (S11 -11.8, -14.3 and -9.4 dB), 1.04 mA with the dummy | tt, ss, ff; extracted core |
 | noise | input 3.34 nV/rtHz and tank 2 6.93 pA/rtHz at regeneration start | tt_1v80_25 (make trim); extracted core |
 
 ## Running it
@@ -112,7 +112,7 @@ bias_en follows en at once. en is synchronised in two flops on rising edges of c
 | ss_1v62_m40 | 1 | 1 | 6 | 12.10 | 18.9 | 1.22 |
 | ff_1v98_105 | 6 | 6 | 3 | 7.43 | 19.2 | 0.60 |
 
-At tt, code 4 gives more contrast (23.4 mV) at 0.55 mV/dB, but half a step later its slope falls to 0.48 mV/dB, so code 3 is taken. At ss, code 7 gives 32.4 mV at 0.48 mV/dB, below the bar. The sweep was run by `make trim` on the committed design.
+At tt, code 4 gives more contrast (23.4 mV) at 0.55 mV/dB, but half a step later its slope falls to 0.48 mV/dB, so code 3 is taken. At ss, code 7 gives 32.4 mV at 0.48 mV/dB, below the bar. The sweep was run by `make trim` before the cascode-gate resistor of the input stage was added, which moves the contrast at the same codes by a few mV (Results above, from CI).
 
 The sweep shows the two-stage technique. The contrast rises with the delay while stage 2 samples a stage 1 that has not yet lifted the carrier above the noise, and the log slope falls as stage 1 saturates on the -40 dBm carrier before stage 2 starts. The contrast also depends strongly on how closely tank 1 sits on the carrier: stage 1 grows slowly near critical, so its regenerative bandwidth is only tens of MHz, and a tank 2 % off the carrier lost most of its contrast in the design work (doc/failures.rst).
 
@@ -126,14 +126,14 @@ The extracted wiring and MIM fringe add capacitance to each tank node (about 75 
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
-| rx_power at tt | 3.03 mW (first cut) | 3.52 mW |
-| log_slope at tt, ss, ff | 0.64, 0.55, 0.68 mV/dB (first cut, input noise only) | 0.77, 1.22, 0.60 mV/dB |
+| rx_power at tt | 3.03 mW (first cut) | 3.51 mW |
+| log_slope at tt, ss, ff | 0.64, 0.55, 0.68 mV/dB (first cut, input noise only) | 0.75, 0.96, 0.57 mV/dB |
 
 ![pq_core layout](doc/pq_core_layout.png)
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at slow and hot with 1.62 V, fast and hot with 1.62 V, typical with 1.98 V, and typical transistors at 105 C with passives high. Each crossing takes the tank codes that the tank bench picks there, as a part trimmed at that point would, and the delay code of its process corner. Its configuration is `crossings/pirquench_crossings.toml`, kept out of `signoff/` because CI runs every configuration there. `doc/crossings.rst` records the last run. Every hot crossing meets its rows. At tt with 1.98 V the log slope is 0.43 mV/dB, and the input stage puts 1.987 V across an RF device at -10 dBm, 7 mV over the project's own limit. Both stand in `signoff/pending`.
+`make crossings` runs each block's shortest bench once, outside CI, at slow and hot with 1.62 V, fast and hot with 1.62 V, typical with 1.98 V, and typical transistors at 105 C with passives high. Each crossing takes the tank codes that the tank bench picks there, as a part trimmed at that point would, and the delay code of its process corner. Its configuration is `crossings/pirquench_crossings.toml`, kept out of `signoff/` because CI runs every configuration there. `doc/crossings.rst` records the last run. Every hot crossing meets its rows. At tt with 1.98 V the log slope is 0.43 mV/dB, and a bias device of the input stage sees 1.9804 V at -10 dBm, 0.4 mV over the project's own limit. Both stand in `signoff/pending`.
 
 ## Simulation cost
 
@@ -141,11 +141,11 @@ Every ngspice run uses one thread. Clean-clone CI runs of the previous design to
 
 | Bench | What runs | Simulated | CPU minutes |
 |---|---|---|---|
-| rx | whole receiver, 32 quench periods | 3.3 us | 8.3 at most, 24.3 for three corners |
-| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | 6.6 at most, 19.1 for three corners |
-| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss | 1.48 us | 5.0 at most, 28.4 for six samples |
-| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs a sample | 0.7 at most, 27.5 for 60 samples |
-| powerdown | two macros, cold and after four quench periods | 10.7 us | 2.7 |
+| rx | whole receiver, 32 quench periods | 3.3 us | 8.6 at most, 25.1 for three corners |
+| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | 6.8 at most, 20.1 for three corners |
+| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss | 1.48 us | 4.7 at most, 27.4 for six samples |
+| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs a sample | 0.7 at most, 28.0 for 60 samples |
+| powerdown | two macros, cold and after four quench periods | 10.7 us | 2.6 |
 | startup, sequencer | balanced pairs; Icarus testbench | | under 0.5 |
 | growth, coupled, tank, core, bank, noise, detector, inject, inject_noise | block benches, outside CI | | 1 to 3 each |
 
@@ -153,4 +153,4 @@ Before the fingers were merged, a detect run on the extracted core took 11 to 15
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. The Python model (and with it the rows sensitivity, sensitivity_stretch and model_agreement), the sequencer's OpenROAD flow, the datasheet and the model's fault are not built yet. The short detect deck misses 10 mV in one of three mismatch samples at tt (3.9 mV) and at ss (9.6 mV), because the best delay sits on a steep edge of the contrast (function_mismatch, three attempts in doc/failures.rst). At the crossings the log slope at tt with 1.98 V and the input stage's stress at -10 dBm with 1.98 V miss (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, and stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
+Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. The Python model (and with it the rows sensitivity, sensitivity_stretch and model_agreement), the sequencer's OpenROAD flow, the datasheet and the model's fault are not built yet. The short detect deck misses 10 mV in one of three mismatch samples at ss (9.98 mV), because the best delay sits on a steep edge of the contrast (function_mismatch, three attempts in doc/failures.rst). At the crossings the log slope at tt with 1.98 V and the input stage's stress at -10 dBm with 1.98 V (0.4 mV over) miss (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, and stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
