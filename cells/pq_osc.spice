@@ -55,7 +55,7 @@ XMA a on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XMB b on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + as=0.12 ad=0.12 ps=1.42 pd=1.42
 XPA a on plate_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
-+ as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull to mid-rail when off, long L keeps the plate loss low; low Vt so it still conducts from a 0.8 V mid-rail when slow and cold
++ as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull to mid-rail when off, long L keeps the plate loss low; low Vt so it still conducts from the lower mid-rail at ss and 1.62 V
 XPB b on plate_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
 + as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends pq_bank_unit

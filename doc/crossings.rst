@@ -102,7 +102,7 @@ and the window between too little contrast and too little slope is about one
 and a half codes wide at tt (doc/failures.rst, Contrast under mismatch). The
 input stage put 1.987 V across its cascode gate's pull-down at -10 dBm with a
 1.98 V supply, from the tank's ripple on a gate held at vdd. A resistor now
-holds that gate about 60 mV below vdd, and the inject rows above come from
+holds that gate 135 mV below vdd at 1.98 V, and the inject rows above come from
 `signoff sim crossings/pirquench_crossings.toml inject` after that change.
 The largest voltage is then 1.9804 V, from a 0.4 mV ripple on bias_off across
 the gate of a pull-up whose source sits at vdd, still 0.4 mV over the

@@ -208,7 +208,8 @@ At tt with 1.98 V and -10 dBm (make crossings) the cascode gate's pull-down
 saw 1.987 V. The cascode gate is held at vdd by two pfets, and the tank's
 swing rippled it 7 mV above vdd through the cascodes. A 100 k res_high_po
 from the cascode gate to vss now draws 18 uA through the pfets, which holds
-the gate about 60 mV below vdd. The largest voltage is then 1.9804 V, a
+the gate 135 mV below vdd at 1.98 V (operating point of the inject bench at
+tt with 1.98 V). The largest voltage is then 1.9804 V, a
 0.4 mV ripple on bias_off across the gate of a pfet whose source is at vdd,
 so the project's own limit of 1.98 V is still missed by 0.4 mV. The input
 resistance moved from 83 to 84 ohm at tt.

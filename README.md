@@ -50,7 +50,7 @@ The block benches carry no rows, and CI does not run them. They were run with `s
 |---|---|---|
 | tank | resonance at the critical tail current 2.466 GHz (tank 1) and 2.462 GHz (tank 2) at code 3, largest step 2.42 % (2.46 % at ss and ff) | tt_1v80_25 (make trim); extracted core |
 | core, tails held on | stage 1 1069 mV against (4/pi) I Rp_eff = 1042 mV at 1.78 mA, stage 2 1118 mV against 1071 mV at 1.79 mA | tt_1v80_25; extracted core |
-| startup | stage 1 at 1.95, 2.07 and 1.69 times critical, stage 2 at 2.15, 2.28 and 1.87 | tt, ss, ff (signoff run); extracted core |
+| startup | stage 1 at 1.95, 2.07 and 1.70 times critical, stage 2 at 2.15, 2.28 and 1.87 | tt, ss, ff (signoff run); extracted core |
 | growth | tau1 2.45, 2.35 and 3.12 ns; stage-1 gain at the recorded t_d -0.1, 1.1 and 4.2 dB; the 14 to 29.5 dB window at codes 9 to 13, 11 to 14 and 10 to 15 | tt, ss, ff; extracted core |
 | coupled | growth 0.30 and 0.61 per ns after t_d at tt, 0.31 and 0.64 at ss, 0.25 and 0.44 at ff; stage 2 dips to 0.71, 0.99 and 1.02 of its t_d level; stage 1 alone reaches 400 mV after 22.5, 26.2 and 24.5 ns | tt, ss, ff; extracted core |
 | bank | on-state unit Q 39 to 51 (36 to 43 at tt, 32 to 44 at ss), largest voltage across a bank device 2.017 V, lowest plate -37 mV | ff_1v98_105; extracted core |
