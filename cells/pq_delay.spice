@@ -13,7 +13,7 @@ XMC dg bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.12 ad=0.1
 * quench. A sink left to collapse to vss leaves saturation, and its channel
 * charge kicks dg by about 70 mV when it restarts, which would take tens of
 * ns to settle.
-XMS tail dg vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ three times the reference, 12 uA
+XMS tail dg vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=1 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ 4.5 times the reference, 18 uA: a step of 0.6 ns at tt, fine enough for the narrow delay window
 XMN1 ramp in run vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ steers the sink onto the ramp while in is high
 XMN3 run trip_b tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ and until the trip
 XMN2 vdd in_b tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ steers it to vdd while in is low
@@ -23,12 +23,12 @@ XMR2 dump in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=
 XMP1 ramp in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ recharges the largest load within 2 ns
 
 * binary-weighted loads
-* The ramp falls from vdd to the diode voltage at three times (vdd - Vgs) / R,
-* so t_d is near R C / 3 at any supply. An off bit leaves its bottom plate
+* The ramp falls from vdd to the diode voltage at 4.5 times (vdd - Vgs) / R,
+* so t_d is near R C / 4.5 at any supply. An off bit leaves its bottom plate
 * floating. After power-up or a long power-down the plate starts near vss, so
 * the first ramp forward-biases the switch junction and runs long. The second
 * ramp is settled.
-XC1A ramp bot0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 $ unit, 11.5 fF, about 0.9 ns at tt
+XC1A ramp bot0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 $ unit, 11.5 fF, about 0.6 ns at tt
 XS0 bot0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ Ron times one unit well under 0.1 ns
 XC2A ramp bot1 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 $ unit
 XC2B ramp bot1 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 $ unit
@@ -73,7 +73,7 @@ XMU3 stack_u trip_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 as=0.73 ad
 * than at 1.62 V in ss and -40 C, and about 0.1 ns in ff. comp charges toward vdd
 * through XRT and det falls once XDP turns off, near vdd - |Vtp|, so this
 * stage takes R C ln(vdd / |Vtp|), which grows with vdd and with the passives.
-XRT trip comp vss sky130_fd_pr__res_high_po w=0.35 l=140 $ about 140 kohm, R C near 2.7 ns with XCT and XDP's gate
+XRT trip comp vss sky130_fd_pr__res_high_po w=0.35 l=170 $ about 170 kohm, R C near 3.3 ns with XCT and XDP's gate, sized against the faster ramp's supply pull
 XCT comp vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ about 10 fF
 XDP det comp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ wide, so det holds until comp is within about |Vtp| of vdd
 XDN det trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull-down, off in power-down, L for leakage

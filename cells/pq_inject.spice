@@ -12,6 +12,7 @@ XCG gate vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, holds the common gate 
 * power-down clamps
 XMK gate bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
 + as=0.15 ad=0.15 ps=1.58 pd=1.58 $ L 0.5 for leakage
+XCO bias_off vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, shunts the tank ripple that the clamps and pull-ups couple onto bias_off (20x less at 1.98 V)
 XMK2 ib bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
 + as=0.15 ad=0.15 ps=1.58 pd=1.58 $ L 0.5 for leakage
 

@@ -196,11 +196,30 @@ loses most of it. Three ways were tried at tt:
    window. The window moved to codes 6 to 8, but the contrast still rose from
    10.4 to 18.0 mV over one code, so the edge stayed as steep. Not kept.
 
-The row stands unmet (listed) with the trimmed codes. After the input stage's
+The row stood unmet with the trimmed codes. After the input stage's
 cascode-gate resistor was added (Input stage stress at 1.98 V), the same deck
-gave 22.4, 15.0 and 13.3 mV at tt and 23.3, 9.98 and 14.1 mV at ss, so the
-figures of one sample move by several mV with a small change elsewhere, and
-the worst is still just below 10 mV.
+gave 22.4, 15.0 and 13.3 mV at tt and 23.3, 9.98 and 14.1 mV at ss.
+
+Two probes with scratch copies of the deck (not kept) showed what sets the
+spread. With ten periods in each section in place of five, the same three
+samples gave 24.3, 11.3 and 13.3 mV at tt and 26.6, 11.2 and 14.2 mV at ss,
+and the per-period levels spread by 3 to 5 mV, so sample 2 is weak at both
+corners and noise adds about 2.5 mV to a five-period figure. With both noise
+sources off and no carrier, stage 2 still starts from a kick that its tail
+gives it when it turns on: 0.11 mV without mismatch and 0.16, 0.27 and 0.18
+mV in samples 1 to 3, against 0.1 to 0.4 mV of noise at t_d. A mismatch sample therefore moves the edge of the contrast by up to
+about 1 ns of delay.
+
+4. A finer delay line. The line's sink now carries 4.5 times its reference
+   in place of three times, so a step is 0.60, 0.73 and 0.48 ns at tt, ss
+   and ff in place of 0.92, 1.12 and 0.73 ns (delay bench), and its supply
+   stage takes 170 k in place of 140 k against the faster ramp's supply
+   pull. make trim then set delay codes 5, 11 and 5 (7.97, 13.30 and 7.63
+   ns), where the contrast is 19.8, 32.5 and 21.0 mV, and the slope 0.80,
+   0.52 and 0.53 mV/dB. The three samples gave 12.4 to 15.1 mV at tt and
+   30.0 to 36.5 mV at ss (`signoff sim signoff/pirquench.toml detect_short
+   --samples 3`), and the row is met. At ss the finer step let the trim take
+   a delay 1.2 ns later than before, past the edge.
 
 Input stage stress at 1.98 V
 ----------------------------
@@ -213,3 +232,70 @@ tt with 1.98 V). The largest voltage is then 1.9804 V, a
 0.4 mV ripple on bias_off across the gate of a pfet whose source is at vdd,
 so the project's own limit of 1.98 V is still missed by 0.4 mV. The input
 resistance moved from 83 to 84 ohm at tt.
+
+Two more changes went at the ripple itself, each run by `signoff sim
+crossings/pirquench_crossings.toml inject --corner tt_1v98_25` (schematic of
+pq_inject with tank 1):
+
+2. A 0.5 pF MIM from bias_off to vss inside pq_inject: 1.98005 V, still on
+   the gate of XPI1.
+3. The same capacitor at 1.6 pF: 1.98002 V. bias_off then swings between
+   -18 and +19 uV while the cascode gate swings by 20 mV and the common gate
+   by 17 mV (a probe of the same run), so the ripple falls as one over the
+   capacitance and does not go away.
+
+The 1.6 pF capacitor is kept. The figure compares the gate of a pfet whose
+source is at vdd with vdd itself, and a logic-low gate that carries any
+ripple at all reads above vdd. Analysis and the three attempts show that the
+limit, which equals the supply, is out of reach to the printed six digits, so
+the case stays listed with its best figure of 1.98002 V.
+
+Stage 1 alone within 20 ns
+--------------------------
+With stage 2 held off, stage 1 must reach 400 mV within 20 ns of its quench
+edge at -60 dBm (design review R9). It takes 22.5, 26.2 and 24.5 ns at tt,
+ss and ff on the extracted core (coupled bench). Three changes were run with
+the coupled bench at ff_1v98_105 on the schematic, where the kept circuit
+takes 26.4 ns with stage 1 growing at 0.24 per ns and g2 - g1 at 0.21 per ns:
+
+1. A stage-1 ramp resistor of 30 um in place of 50 um, so the tail turns on
+   in about 6 ns: 24.6 ns, growth 0.23 per ns.
+2. A 13 um stage-1 pair in place of 11 um: 23.3 ns, growth 0.29 per ns, and
+   g2 - g1 falls to 0.19 per ns, under 2 kappa (design review D9).
+3. Both: 21.5 ns, growth 0.32 per ns, g2 - g1 0.19 per ns.
+
+None reaches 20 ns, and the two that come nearest take stage 1 off the slow
+growth that the phase window needs and break D9; earlier, a faster stage 1
+took the log slope down to 0.15 to 0.27 mV/dB (Stage 1 at 1.5 times critical
+everywhere, attempt 1). At the planned growth of 0.25 per ns, stage 1 needs
+ln(400 / 2) / 0.25 = 21 ns to grow from the 2 mV that it holds at -60 dBm
+about 7 ns after its edge (coupled bench at ff) to 400 mV, so about 28 ns in
+all. The kept circuit stays, and the case is listed with its best figure.
+
+Stage-2 growth margin at ff
+---------------------------
+With both tails on, g2 - g1 is 0.19 per ns at ff_1v98_105 against 2 kappa =
+0.2 per ns (design review D9; coupled bench, extracted core). Three changes
+were run, each with the coupled bench at ff and make trim on the extracted
+core with the finer delay line (Contrast under mismatch, attempt 4):
+
+1. A 14 um stage-2 pair in place of 12 um (1.27 times stage 1): g2 - g1
+   rose to 0.27, 0.38 and 0.35 per ns at ff, tt and ss. But a faster stage 2
+   compresses the log response: at tt the slope fell from 0.98 mV/dB at
+   the chosen code to 0.56 and 0.30 mV/dB over the next two, 0.6 ns apart,
+   and make trim set codes whose contrast was 14.1, 22.6 and 18.0 mV at tt,
+   ss and ff, against 19.8, 32.5 and 21.0 mV with the 12 um pair.
+2. A 13 um pair: g2 - g1 0.23 per ns at ff. make trim set codes with 16.3,
+   18.5 and 17.8 mV, and at ss the choice sits on the contrast's edge (7.7 to
+   31.8 mV over three codes), where the mismatch samples failed before.
+3. A slower stage-1 ramp (a 70 um ramp resistor in place of 50 um), so
+   that stage 1 stays on its slow edge while stage 2 grows: g2 - g1 0.24
+   per ns at ff. The contrast moved past the line: make trim found 6.3 to
+   10.6 mV at tt codes 3 to 7 and 2.9 to 4.6 mV at ss codes 9 to 13, and was
+   stopped there.
+
+The 12 um pair is kept, with g2 - g1 at 0.30, 0.29 and 0.19 per ns at tt,
+ss and ff at the recorded codes (coupled bench, extracted core). Stage 2's
+envelope shows no beat at ff (it never falls below its level at t_d), and
+detect meets its rows there, but the margin that the review asks is
+missing, so the case is listed with its best figure.

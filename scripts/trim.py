@@ -29,7 +29,7 @@ SPAN = 2
 LAST_CODE = 15
 NOISE_FILE = os.path.join(ROOT, "trim", "noise.spice")
 
-# The delay's mismatch spread is about a third of a step (20 samples at ss), so
+# The delay's mismatch spread is about one step at ss (0.73 ns over 20 samples), so
 # the slope is held half a step longer than the code's own delay.
 SPREAD_STEPS = 0.5
 VDD = {"tt_1v80_25": 1.80, "ss_1v62_m40": 1.62, "ff_1v98_105": 1.98}
