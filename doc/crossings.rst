@@ -5,14 +5,14 @@ Crossings
 the specification's ranges, with pq_core extracted. Each crossing takes the
 tank codes that the tank bench picks there, as a part trimmed at that point
 would, and the delay code of its process corner. The table records the run of
-2026-12-21 (`signoff run crossings/pirquench_crossings.toml`, verdict SIGNOFF
-FAIL), labelled by reading each record of its `spec/values.csv`. That run had
-the committed design but for the input stage's cascode-gate resistor, added
-afterwards, and the inject rows come from a run after it. The tank codes come from
-`signoff sim crossings/pirquench_crossings.toml tank` on the same design,
-because signoff runs no bench without a row. The limits of stage1_margin,
-stage2_margin, bank_plate_low, inject_stress and delay_supply_pull are the
-project's own; the others are the specification's.
+2026-12-21 on the design with the finer delay line (`signoff run
+crossings/pirquench_crossings.toml`, verdict SIGNOFF FAIL), labelled by
+reading each record of its `spec/values.csv`. The tank codes come from an
+earlier `signoff sim crossings/pirquench_crossings.toml tank` on the same
+tanks, because signoff runs no bench without a row; the tanks have not
+changed since. The limits of stage1_margin, stage2_margin, bank_plate_low,
+inject_stress and delay_supply_pull are the project's own; the others are
+the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ project's own; the others are the specification's.
    * - pq_core
      - startup
      - tt, 1.98 V, 25 C
-     - 1.98 and 2.19
+     - 1.99 and 2.19
      - met
    * - pq_core
      - startup
@@ -51,22 +51,22 @@ project's own; the others are the specification's.
    * - receiver
      - detect
      - ss, 1.62 V, 105 C, RC high
-     - contrast 15.9 mV, slope 1.17 mV/dB, weaker stage 711 mV
+     - contrast 20.2 mV, slope 1.02 mV/dB, weaker stage 710 mV
      - met
    * - receiver
      - detect
      - ff, 1.62 V, 105 C, RC low
-     - contrast 11.1 mV, slope 0.99 mV/dB, weaker stage 659 mV
+     - contrast 10.9 mV, slope 0.97 mV/dB, weaker stage 665 mV
      - met
    * - receiver
      - detect
      - tt, 1.98 V, 25 C
-     - contrast 24.0 mV, slope 0.43 mV/dB, weaker stage 1016 mV
+     - contrast 27.8 mV, slope 0.39 mV/dB, weaker stage 1021 mV
      - slope fails
    * - receiver
      - detect
      - tt, 1.80 V, 105 C, RC high
-     - contrast 12.5 mV, slope 1.40 mV/dB, weaker stage 793 mV
+     - contrast 14.0 mV, slope 1.30 mV/dB, weaker stage 786 mV
      - met
    * - pq_core bank
      - bank
@@ -76,8 +76,8 @@ project's own; the others are the specification's.
    * - pq_inject
      - inject
      - tt, 1.98 V, 25 C
-     - 1.9804 V across a bias device at -10 dBm
-     - fails 1.98 V by 0.4 mV
+     - 1.98002 V across a bias device at -10 dBm
+     - fails 1.98 V by 0.02 mV
    * - pq_inject
      - inject
      - the three other crossings
@@ -86,24 +86,22 @@ project's own; the others are the specification's.
    * - pq_delay
      - delay
      - all four
-     - pull 0.27, 0.33, 0.16 and 0.49 half steps
+     - pull 0.53, 0.62, 0.41 and 0.84 half steps
      - met
    * - pq_bias, whole macro
      - powerdown
      - all four
-     - 0.026, 0.046, 0.024 and 0.040 uA
+     - 0.026, 0.046, 0.024 and 0.039 uA
      - met
 
 The hot crossings hold every row since stage 1 follows its mirror and reaches
 1.5 times critical everywhere, and since the bank covers them with a code to
-spare. Two cases fail and stand in `signoff/pending`. At tt with 1.98 V the
-recorded delay code 3 reads 0.43 mV/dB: stage 1 grows a little faster there,
-and the window between too little contrast and too little slope is about one
-and a half codes wide at tt (doc/failures.rst, Contrast under mismatch). The
-input stage put 1.987 V across its cascode gate's pull-down at -10 dBm with a
-1.98 V supply, from the tank's ripple on a gate held at vdd. A resistor now
-holds that gate 135 mV below vdd at 1.98 V, and the inject rows above come from
-`signoff sim crossings/pirquench_crossings.toml inject` after that change.
-The largest voltage is then 1.9804 V, from a 0.4 mV ripple on bias_off across
-the gate of a pull-up whose source sits at vdd, still 0.4 mV over the
-project's own limit.
+spare; the thinnest is the contrast at ff with 1.62 V and 105 C, 10.9 mV.
+Two cases fail and stand in `signoff/pending`. At tt with 1.98 V the
+recorded delay code 5 reads 0.39 mV/dB, against 0.80 mV/dB at 1.80 V. The
+window between too little contrast and too little slope is about two codes
+of 0.6 ns wide at tt (make trim), and at 1.98 V it lies earlier; the cause
+is not yet isolated, and no change aimed at it has been run. The input stage
+puts 1.98002 V across the gate of a pull-up whose source sits at vdd, from a
+ripple of about 20 uV left on bias_off after three changes (doc/failures.rst,
+Input stage stress at 1.98 V), 0.02 mV over the project's own limit.

@@ -29,7 +29,8 @@ says otherwise.
      - core bench (tails held on, amplitude beside (4/pi) I Rp_eff);
        detect.swing_mv (stage_swing row).
      - met. core at tt: stage 1 843 mV against 833 mV, stage 2 1119 mV
-       against 1034 mV. stage_swing at ss_1v62_m40: 691 mV (make trim).
+       against 1034 mV. stage_swing at ss_1v62_m40: 731 mV (CI run, extracted
+       core).
    * - R2
      - A source follower rises by less than the per-side amplitude, so the
        first slope estimate was 0.3 mV/dB.
@@ -37,8 +38,8 @@ says otherwise.
      - Stage 2 near 1.1 V differential, follower sized for peak following.
      - detector bench (0.1 to 0.5 V a side); detect.slope_mv_db (log_slope).
      - detector at tt (schematic): 351 mV burst rise at 0.5 V a side.
-       log_slope at the trimmed codes: 0.62, 0.75 and 0.66 mV/dB at tt, ss
-       and ff (make trim).
+       log_slope at the trimmed codes: 0.79, 0.52 and 0.52 mV/dB at tt, ss
+       and ff (CI run, extracted core).
    * - R3
      - Two regenerating tanks with strong coupling split into beating modes,
        and the log response turns into steps.
@@ -46,10 +47,11 @@ says otherwise.
      - Stage 2 grows faster than stage 1 (0.5 and 0.25 per ns), coupling
        k = 0.013.
      - coupled bench (growth rates after t_d, smallest envelope after t_d).
-     - met: growth of stage 1 and stage 2 after t_d 0.22 and 0.41 per ns at
-       tt, 0.18 and 0.45 at ss, 0.12 and 0.30 at ff, and the smallest stage-2
-       envelope after t_d is 1.03, 1.01 and 1.01 times its value at t_d (no
-       null).
+     - met: growth of stage 1 and stage 2 after t_d 0.30 and 0.60 per ns at
+       tt, 0.35 and 0.64 at ss, 0.26 and 0.45 at ff, and the smallest stage-2
+       envelope after t_d is 1.00, 1.02 and 1.02 times its value at t_d (no
+       null; coupled bench, extracted core, recorded codes). See D9 for the
+       margin at ff.
    * - R4
      - With a fast stage 1 the linear window lay before the shortest delay
        code, and no code met both delay_span and log_slope.
@@ -59,12 +61,13 @@ says otherwise.
        22 ns in steps under half the window.
      - growth bench (tau1 and gain at every code's t_d); make trim's
        transistor sweep of contrast and slope over all 16 codes.
-     - Open (listed under the model). tau1 is 2.45, 2.35 and 3.12 ns at tt,
-       ss and ff (growth bench). The window from stage 1's gain at t_d (14 to
-       29.5 dB) lies at codes 9 to 13, 11 to 14 and 10 to 15, while make
-       trim takes codes 3, 6 and 3, where stage 1 gives -0.1, 1.1 and 4.2
-       dB. The transistor sweep finds its best contrast and slope before
-       stage 1 grows, so the window is to be re-derived with the model.
+     - Open (listed under the model). tau1 is 2.44, 2.34 and 3.11 ns at tt,
+       ss and ff (growth bench). With the finer line the window from stage
+       1's gain at t_d (14 to 29.5 dB) lies at codes 14 to 15 at tt and 15 at
+       ff, and past the line's end at ss, while make trim takes codes 5, 11
+       and 5, where stage 1 gives -0.3, 3.3 and 4.5 dB. The transistor sweep
+       finds its best contrast and slope before stage 1 grows, so the window
+       is to be re-derived with the model.
    * - R5
      - The agreement figure was mostly stage 2's plateau, and single readings
        of det_out move by 9 % with the quench ripple.
@@ -118,8 +121,10 @@ says otherwise.
      - coupled bench with stage 2 held off at ff_1v98_105 and at 1.62 V.
      - Open (listed). With stage 2 held off, stage 1 reaches 400 mV after
        22.5, 26.2 and 24.5 ns at tt, ss and ff and after 29.4 ns at ff with
-       1.62 V and 105 C (coupled bench), against 20 ns. Its slow tail edge
-       takes about 10 ns of that.
+       1.62 V and 105 C (coupled bench), against 20 ns. Three attempts
+       (doc/failures.rst, Stage 1 alone within 20 ns) came to 21.5 ns at
+       best, each by taking stage 1 off the slow growth that the phase
+       window needs.
    * - R10
      - The carrier-off level rested on the source's noise alone, about 10 dB
        quieter than the receiver, so contrast read high.
@@ -212,7 +217,10 @@ isolate a cause. No specification limit was eased.
      - high
      - See D11.
      - delay bench (delay_supply_pull); crossings (detect at tt, 1.98 V).
-     - Fixed. The pull is 0.17, 0.39 and 0.33 half steps at tt, ss and ff.
+     - t_d fixed: the pull is at most 0.50, 0.66 and 0.69 half steps at tt,
+       ss and ff over 20 samples (CI run). detect at tt with 1.98 V still reads 0.39 mV/dB
+       (make crossings), although t_d no longer moves; listed under
+       crossings.
    * - D3
      - In power-down 10 uA flows into ibias: 10.02 uA from all pins at ff.
      - high
@@ -231,9 +239,10 @@ isolate a cause. No specification limit was eased.
        current from .noise runs (noise bench); retrimmed; stage 1's gain at
        t_d printed.
      - noise bench; tests/test_noise_source.py; growth bench (gain_trim_db).
-     - Fixed. At tt the input is 3.34 nV/sqrt(Hz) and tank 2 7.0
-       pA/sqrt(Hz). Stage 1's gain at the recorded t_d is 6.5, 7.1 and
-       4.3 dB at tt, ss and ff, so stage 2's noise matters (doc/failures.rst).
+     - Fixed. At tt the input is 3.37 nV/sqrt(Hz) and tank 2 6.93
+       pA/sqrt(Hz) (make trim). Stage 1's gain at the recorded t_d is -0.3,
+       3.3 and 4.5 dB at tt, ss and ff (growth bench), so stage 2's noise
+       matters (doc/failures.rst).
    * - D5
      - Off bank plates ride to vdd + 0.36 V, 2.34 V across a switch at ff,
        and the pfet drain junction forward-biases at 105 C. Unit Q 18 to 23.
@@ -261,12 +270,11 @@ isolate a cause. No specification limit was eased.
      - function_mismatch row on a short detect deck, 3 samples at tt and
        ss; the trim holds the slope half a step past the chosen delay.
      - detect_short bench; tests/test_trim_choice.py.
-     - Open (listed). With the stronger stage 1 the samples give 22.4, 15.0
-       and 13.3 mV at tt and 23.3, 9.98 and 14.1 mV at ss (3.9 mV at tt
-       before the input stage's last change). The contrast rises
-       from 10.5 to 21.1 mV over the one code below the trimmed one, so a
-       sample that grows a little late loses most of it. Three attempts are
-       recorded in doc/failures.rst (Contrast under mismatch).
+     - Met. A finer delay line (steps of 0.60, 0.73 and 0.48 ns at tt, ss
+       and ff) lets make trim take codes 5, 11 and 5, and the samples give
+       15.1, 12.4 and 12.7 mV at tt and 30.0, 32.4 and 36.5 mV at ss (CI
+       run). Before it, the worst sample was 9.98 mV at ss; the four
+       attempts are in doc/failures.rst (Contrast under mismatch).
    * - D8
      - On a loaded machine every rx and detect run hit its 30-minute limit.
      - medium
@@ -280,13 +288,12 @@ isolate a cause. No specification limit was eased.
      - g2 - g1 at least 2 kappa, or stage 1 on its slow edge until stage 2
        saturates.
      - coupled bench.
-     - Met at tt and ss, 5 % short at ff. With stage 1 at 1.69 to 2.07
-       times critical, g2 - g1 is 0.31, 0.33 and 0.19 per ns at tt, ss and
-       ff against 2 kappa = 0.2 per ns, and 0.22 at ff with 1.62 V (coupled
-       bench). Stage 2's envelope dips to 0.71 of its t_d value at tt before
-       it grows, and to 0.99, 1.02 and 0.89 at ss, ff and the fast-hot
-       crossing. detect meets its rows at all of them. The ff gap is
-       listed.
+     - Open (listed), 3 % short at ff. g2 - g1 is 0.30, 0.29 and 0.19 per
+       ns at tt, ss and ff at the recorded codes against 2 kappa = 0.2 per
+       ns (coupled bench, extracted core). Stage 2's envelope never falls
+       below its t_d level at any corner, and detect meets its rows. Three
+       attempts met the margin but cost contrast at every corner or moved
+       it past the line (doc/failures.rst, Stage-2 growth margin at ff).
    * - D10
      - An R C delay moves 1.22 and 0.81 times with the passives while
        stage 1's growth moves otherwise, so the line cannot be sized at both
@@ -296,9 +303,14 @@ isolate a cause. No specification limit was eased.
        and moves with the same passives as stage 1's res_high_po and MIM
        ramp.
      - growth bench (window width in codes); delay_span.
-     - The recorded delays are 7.83, 12.10 and 7.43 ns with 3, 6 and 3
-       codes to spare in every mismatch sample. The growth bench's window is
-       5, 4 and 6 codes wide at tt, ss and ff (R4).
+     - The line now steps 0.60, 0.73 and 0.48 ns at tt, ss and ff and
+       reaches 13.9, 16.1 and 12.4 ns (delay bench). The recorded delays
+       are 7.97, 13.30 and 7.63 ns with 5, 4 and 5 codes to spare in every
+       mismatch sample. They lie where stage 1 has grown by only -0.3, 3.3
+       and 4.5 dB (growth bench), so the growth bench's 14 to 29.5 dB window
+       of R4 now lies past the line's end at ss and covers only codes 14 to
+       15 at tt and 15 at ff. Re-deriving that window is left to the model
+       (listed under model).
    * - D11
      - The delay rule allowed a level that follows vdd, and CI runs each
        corner at one supply.

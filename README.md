@@ -21,14 +21,14 @@ The core (pq_core) is drawn and every row below runs on its extracted netlist, w
 
 | Row | Specification's limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
-| function_typical, -60 dBm contrast | at least 10 mV | 18.0 mV | CI, pirquench.toml, detect, tt_1v80_25; extracted core |
-| function, -60 dBm contrast | at least 10 mV | 23.9 mV, 19.6 mV | CI, pirquench.toml, detect, ss_1v62_m40 and ff_1v98_105; extracted core |
-| log_slope | at least 0.5 mV/dB | 0.75, 0.96, 0.57 mV/dB | CI, pirquench.toml, detect, tt, ss, ff; extracted core |
-| stage_swing, weaker stage | at least 400 mV | 705 mV | CI, pirquench.toml, detect, ss_1v62_m40; extracted core |
-| rx_power | at most 6 mW | 3.51 mW | CI, pirquench.toml, rx, tt_1v80_25; extracted core |
-| wakeup_time | at most 2 us | 1.55, 1.86, 1.35 us | CI, pirquench.toml, rx, tt, ss, ff; extracted core |
-| powerdown_current, vdd and ibias | at most 2 uA | 0.052 uA | CI, pirquench.toml, powerdown, ff_1v98_105; extracted core |
-| delay_span, codes to spare | at least 2 | 3, 6, 3 in every one of 20 mismatch samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
+| function_typical, -60 dBm contrast | at least 10 mV | 19.8 mV | CI, pirquench.toml, detect, tt_1v80_25; extracted core |
+| function, -60 dBm contrast | at least 10 mV | 32.5 mV, 21.0 mV | CI, pirquench.toml, detect, ss_1v62_m40 and ff_1v98_105; extracted core |
+| log_slope | at least 0.5 mV/dB | 0.79, 0.52, 0.52 mV/dB | CI, pirquench.toml, detect, tt, ss, ff; extracted core |
+| stage_swing, weaker stage | at least 400 mV | 731 mV | CI, pirquench.toml, detect, ss_1v62_m40; extracted core |
+| rx_power | at most 6 mW | 3.52 mW | CI, pirquench.toml, rx, tt_1v80_25; extracted core |
+| wakeup_time | at most 2 us | 1.56, 1.84, 1.34 us | CI, pirquench.toml, rx, tt, ss, ff; extracted core |
+| powerdown_current, vdd and ibias | at most 2 uA | 0.051 uA | CI, pirquench.toml, powerdown, ff_1v98_105; extracted core |
+| delay_span, codes to spare | at least 2 | 5, 4, 5 in every one of 20 mismatch samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | CI, pirquench.toml, sequencer command; RTL in Icarus |
 | sensitivity, sensitivity_stretch (-80 dBm), model_agreement | -68 dBm, -80 dBm, 15 % | not built yet | model and agree benches, not built |
 | sequencer slack and routing | 0 ns, 0 violations | not built yet | flow bench, not built |
@@ -37,12 +37,12 @@ The project adds rows of its own. They are not the specification's, and they hol
 
 | Row | Limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
-| function_mismatch, every sample | at least 10 mV | 22.4, 15.0 and 13.3 mV; 23.3, 9.98 and 14.1 mV (not met) | CI, pirquench.toml, detect_short, 3 samples at tt and at ss; extracted core |
-| delay_supply_pull | at most 1 half step | at most 0.29, 0.48, 0.41 over 20 samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
+| function_mismatch, every sample | at least 10 mV | 15.1, 12.4 and 12.7 mV; 30.0, 32.4 and 36.5 mV | CI, pirquench.toml, detect_short, 3 samples at tt and at ss; extracted core |
+| delay_supply_pull | at most 1 half step | at most 0.50, 0.66, 0.69 over 20 samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
 | stage2_margin | at least 1.5 | 2.15, 2.28, 1.87 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
 | stage1_margin | at least 1.5 | 1.95, 2.07, 1.70 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
 
-The rows not built yet and function_mismatch stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. `signoff run signoff/core.toml` signs off the drawn core alone: DRC in both decks, LVS, extraction and its own row (the weaker stage's amplitude with the tails held on) at three corners.
+The rows not built yet stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. `signoff run signoff/core.toml` signs off the drawn core alone: DRC in both decks, LVS, extraction and its own row (the weaker stage's amplitude with the tails held on) at three corners.
 
 The block benches carry no rows, and CI does not run them. They were run with `signoff sim signoff/pirquench.toml BENCH --corner CORNER` at the recorded codes, with pq_core extracted wherever the bench contains it.
 
@@ -51,12 +51,12 @@ The block benches carry no rows, and CI does not run them. They were run with `s
 | tank | resonance at the critical tail current 2.466 GHz (tank 1) and 2.462 GHz (tank 2) at code 3, largest step 2.42 % (2.46 % at ss and ff) | tt_1v80_25 (make trim); extracted core |
 | core, tails held on | stage 1 1069 mV against (4/pi) I Rp_eff = 1042 mV at 1.78 mA, stage 2 1118 mV against 1071 mV at 1.79 mA | tt_1v80_25; extracted core |
 | startup | stage 1 at 1.95, 2.07 and 1.70 times critical, stage 2 at 2.15, 2.28 and 1.87 | tt, ss, ff (signoff run); extracted core |
-| growth | tau1 2.45, 2.35 and 3.12 ns; stage-1 gain at the recorded t_d -0.1, 1.1 and 4.2 dB; the 14 to 29.5 dB window at codes 9 to 13, 11 to 14 and 10 to 15 | tt, ss, ff; extracted core |
-| coupled | growth 0.30 and 0.61 per ns after t_d at tt, 0.31 and 0.64 at ss, 0.25 and 0.44 at ff; stage 2 dips to 0.71, 0.99 and 1.02 of its t_d level; stage 1 alone reaches 400 mV after 22.5, 26.2 and 24.5 ns | tt, ss, ff; extracted core |
+| growth | tau1 2.44, 2.34 and 3.11 ns; stage-1 gain at the recorded t_d -0.3, 3.3 and 4.5 dB; the 14 to 29.5 dB window of the design review (R4) at codes 14 to 15 at tt and 15 at ff, and past the line's end at ss | tt, ss, ff; extracted core |
+| coupled | growth 0.30 and 0.60 per ns after t_d at tt, 0.35 and 0.64 at ss, 0.26 and 0.45 at ff (g2 - g1 0.30, 0.29 and 0.19 per ns); stage 2 never falls below its t_d level; stage 1 alone reaches 400 mV after 22.5, 26.2 and 24.5 ns | tt, ss, ff; extracted core |
 | bank | on-state unit Q 39 to 51 (36 to 43 at tt, 32 to 44 at ss), largest voltage across a bank device 2.017 V, lowest plate -37 mV | ff_1v98_105; extracted core |
 | detector | det_raw rises 351 mV during a 0.5 V burst a side, tau 398 ns | tt_1v80_25; schematic (pq_detector alone) |
 | inject | input resistance 84, 74 and 101 ohm (S11 -11.8, -14.3 and -9.4 dB), 1.04 mA with the dummy | tt, ss, ff; extracted core |
-| noise | input 3.34 nV/rtHz and tank 2 6.93 pA/rtHz at regeneration start | tt_1v80_25 (make trim); extracted core |
+| noise | input 3.37 nV/rtHz and tank 2 6.93 pA/rtHz at regeneration start | tt_1v80_25 (make trim); extracted core |
 
 ## Running it
 
@@ -68,7 +68,7 @@ Simulate the whole receiver from enable through 25 quench periods at one corner 
 make sim CORNER=ss_1v62_m40 PIN=-50
 ```
 
-It prints the rx bench's figures and writes `build/sim/rx_CORNER_PIN.png` with det_out and both tank envelopes. The plot below was drawn by the same script from the rx bench at ss_1v62_m40 and -50 dBm with 32 periods, on the extracted core. det_out falls from its power-down level to its idle level while settle shorts the filter resistor, then rises by 49 mV with the carrier, and settles within 5 % 1.90 us after en.
+It prints the rx bench's figures and writes `build/sim/rx_CORNER_PIN.png` with det_out and both tank envelopes. The plot below was drawn by the same script from the rx bench at ss_1v62_m40 and -50 dBm with 32 periods, on the extracted core. det_out falls from its power-down level to its idle level while settle shorts the filter resistor, then rises by 105 mV with the carrier, and settles within 5 % 1.84 us after en.
 
 ![make sim at the slow corner](doc/rx_ss_1v62_m40.png)
 
@@ -108,11 +108,11 @@ bias_en follows en at once. en is synchronised in two flops on rising edges of c
 
 | Corner | Tank 1 code | Tank 2 code | Delay code | t_d (ns) | -60 dBm contrast (mV) | Log slope (mV/dB) |
 |---|---|---|---|---|---|---|
-| tt_1v80_25 | 3 | 3 | 3 | 7.83 | 21.1 | 0.77 |
-| ss_1v62_m40 | 1 | 1 | 6 | 12.10 | 18.9 | 1.22 |
-| ff_1v98_105 | 6 | 6 | 3 | 7.43 | 19.2 | 0.60 |
+| tt_1v80_25 | 3 | 3 | 5 | 7.97 | 19.8 | 0.80 |
+| ss_1v62_m40 | 1 | 1 | 11 | 13.30 | 32.5 | 0.52 |
+| ff_1v98_105 | 6 | 6 | 5 | 7.63 | 21.0 | 0.53 |
 
-At tt, code 4 gives more contrast (23.4 mV) at 0.55 mV/dB, but half a step later its slope falls to 0.48 mV/dB, so code 3 is taken. At ss, code 7 gives 32.4 mV at 0.48 mV/dB, below the bar. The sweep was run by `make trim` before the cascode-gate resistor of the input stage was added, which moves the contrast at the same codes by a few mV (Results above, from CI).
+The line steps 0.60, 0.73 and 0.48 ns at tt, ss and ff. At tt, code 6 gives 20.2 mV at 0.48 mV/dB, below the bar. At ss, code 12 gives 33.2 mV at 0.49 mV/dB. At ff, code 6 gives 22.3 mV at 0.48 mV/dB. The sweep comes from the same design as the Results above, from the last `make trim`.
 
 The sweep shows the two-stage technique. The contrast rises with the delay while stage 2 samples a stage 1 that has not yet lifted the carrier above the noise, and the log slope falls as stage 1 saturates on the -40 dBm carrier before stage 2 starts. The contrast also depends strongly on how closely tank 1 sits on the carrier: stage 1 grows slowly near critical, so its regenerative bandwidth is only tens of MHz, and a tank 2 % off the carrier lost most of its contrast in the design work (doc/failures.rst).
 
@@ -126,31 +126,31 @@ The extracted wiring and MIM fringe add capacitance to each tank node (about 75 
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
-| rx_power at tt | 3.03 mW (first cut) | 3.51 mW |
-| log_slope at tt, ss, ff | 0.64, 0.55, 0.68 mV/dB (first cut, input noise only) | 0.75, 0.96, 0.57 mV/dB |
+| rx_power at tt | 3.03 mW (first cut) | 3.52 mW |
+| log_slope at tt, ss, ff | 0.64, 0.55, 0.68 mV/dB (first cut, input noise only) | 0.79, 0.52, 0.52 mV/dB (CI run) |
 
 ![pq_core layout](doc/pq_core_layout.png)
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at slow and hot with 1.62 V, fast and hot with 1.62 V, typical with 1.98 V, and typical transistors at 105 C with passives high. Each crossing takes the tank codes that the tank bench picks there, as a part trimmed at that point would, and the delay code of its process corner. Its configuration is `crossings/pirquench_crossings.toml`, kept out of `signoff/` because CI runs every configuration there. `doc/crossings.rst` records the last run. Every hot crossing meets its rows. At tt with 1.98 V the log slope is 0.43 mV/dB, and a bias device of the input stage sees 1.9804 V at -10 dBm, 0.4 mV over the project's own limit. Both stand in `signoff/pending`.
+`make crossings` runs each block's shortest bench once, outside CI, at slow and hot with 1.62 V, fast and hot with 1.62 V, typical with 1.98 V, and typical transistors at 105 C with passives high. Each crossing takes the tank codes that the tank bench picks there, as a part trimmed at that point would, and the delay code of its process corner. Its configuration is `crossings/pirquench_crossings.toml`, kept out of `signoff/` because CI runs every configuration there. `doc/crossings.rst` records the last run. Every hot crossing meets its rows. At tt with 1.98 V the log slope is 0.39 mV/dB, and a bias device of the input stage sees 1.98002 V at -10 dBm, 0.02 mV over the project's own limit. Both stand in `signoff/pending`.
 
 ## Simulation cost
 
-Every ngspice run uses one thread. Clean-clone CI runs of the previous design took 13.1 to 15.0 minutes on a quiet 8-core machine (88 to 100 CPU minutes), both configurations and the three faults included. The times below are ngspice's analysis time in a `signoff run signoff/pirquench.toml` of this design, on the extracted core with its fingers merged.
+Every ngspice run uses one thread. The clean-clone CI run of this design took 16.3 minutes on a quiet 8-core machine, both configurations and the three faults included. The times below are ngspice's analysis time in that run's `signoff run signoff/pirquench.toml`, on the extracted core with its fingers merged.
 
 | Bench | What runs | Simulated | CPU minutes |
 |---|---|---|---|
-| rx | whole receiver, 32 quench periods | 3.3 us | 8.6 at most, 25.1 for three corners |
-| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | 6.8 at most, 20.1 for three corners |
-| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss | 1.48 us | 4.7 at most, 27.4 for six samples |
-| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs a sample | 0.7 at most, 28.0 for 60 samples |
-| powerdown | two macros, cold and after four quench periods | 10.7 us | 2.6 |
+| rx | whole receiver, 32 quench periods | 3.3 us | 10.1 at most, 28.4 for three corners |
+| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | 7.2 at most, 21.2 for three corners |
+| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss | 1.48 us | 4.7 at most, 26.3 for six samples |
+| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs a sample | 0.7 at most, 28.4 for 60 samples |
+| powerdown | two macros, cold and after four quench periods | 10.7 us | 3.3 |
 | startup, sequencer | balanced pairs; Icarus testbench | | under 0.5 |
 | growth, coupled, tank, core, bank, noise, detector, inject, inject_noise | block benches, outside CI | | 1 to 3 each |
 
-Before the fingers were merged, a detect run on the extracted core took 11 to 15 CPU minutes. The last `make trim` ran 15 detect points and took about 20 minutes on 8 cores, and `make crossings` about 10 minutes.
+Before the fingers were merged, a detect run on the extracted core took 11 to 15 CPU minutes. The last `make trim` ran 15 detect points and took about 13 minutes on 8 cores, and `make crossings` about 11 minutes.
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. The Python model (and with it the rows sensitivity, sensitivity_stretch and model_agreement), the sequencer's OpenROAD flow, the datasheet and the model's fault are not built yet. The short detect deck misses 10 mV in one of three mismatch samples at ss (9.98 mV), because the best delay sits on a steep edge of the contrast (function_mismatch, three attempts in doc/failures.rst). At the crossings the log slope at tt with 1.98 V and the input stage's stress at -10 dBm with 1.98 V (0.4 mV over) miss (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, and stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
+Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. The Python model (and with it the rows sensitivity, sensitivity_stretch and model_agreement), the sequencer's OpenROAD flow, the datasheet and the model's fault are not built yet. At the crossings the log slope at tt with 1.98 V and the input stage's stress at -10 dBm with 1.98 V (0.02 mV over) miss (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns, and g2 - g1 is 0.19 per ns at ff against 0.2; each of the last three has three or more recorded attempts. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
