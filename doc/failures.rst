@@ -299,3 +299,25 @@ ss and ff at the recorded codes (coupled bench, extracted core). Stage 2's
 envelope shows no beat at ff (it never falls below its level at t_d), and
 detect meets its rows there, but the margin that the review asks is
 missing, so the case is listed with its best figure.
+
+Log slope at tt with 1.98 V
+---------------------------
+At tt with 1.98 V, detect reads 0.39 mV/dB at tt's delay code 5, against
+0.80 mV/dB at 1.80 V, and a contrast of 27.8 mV against 19.8 mV (make
+crossings), as if the delay were a code or two longer. t_d itself moves by
+only 0.13 ns (7.71 to 7.84 ns, coupled bench). Stage 1 moves instead: with
+`signoff sim signoff/pirquench.toml coupled startup --corner tt_1v80_25 --at
+vdd=1.98`, stage 1 holds 2.31 mV at t_d against 1.82 mV at 1.80 V, grows at
+0.36 per ns after t_d against 0.30, and alone reaches 400 mV after 20.6 ns
+against 22.5 ns, while its full-tail margin moves only from 1.95 to 1.99
+times critical. Its tail switch's gate charges towards vdd through a 50 k
+res_high_po and a 0.2 pF MIM, a time constant of about 12 ns, and t_d falls
+in the middle of that ramp, so at a higher supply the gate passes each level
+sooner and the tail current at t_d is higher. Stage 2's ramp is about ten
+times shorter and moves far less.
+
+The change that this calls for is a stage-1 ramp whose end level does not
+follow vdd, for example a ramp charged by a current from the bias rather
+than through a resistor from q1, or the slow edge moved onto the mirror's
+gate, whose level is set by the reference. It changes both stages' layout
+and needs a retrim, and has not been run yet, so the case stays listed.
