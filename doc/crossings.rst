@@ -102,8 +102,9 @@ recorded delay code 5 reads 0.39 mV/dB, against 0.80 mV/dB at 1.80 V. The
 window between too little contrast and too little slope is about two codes
 of 0.6 ns wide at tt (make trim). At 1.98 V stage 1's tail ramp, which
 charges towards vdd, passes each level sooner, so stage 1 is further grown
-at t_d (doc/failures.rst, Log slope at tt with 1.98 V); no change aimed at
-it has been run yet. The input stage
+at t_d (doc/failures.rst, Log slope at tt with 1.98 V). Three shorter
+stage-1 ramps lost the slope at 1.80 V as well; a slow edge whose end level
+does not follow vdd has not been tried yet. The input stage
 puts 1.98002 V across the gate of a pull-up whose source sits at vdd, from a
 ripple of about 20 uV left on bias_off after three changes (doc/failures.rst,
 Input stage stress at 1.98 V), 0.02 mV over the project's own limit.

@@ -316,8 +316,24 @@ in the middle of that ramp, so at a higher supply the gate passes each level
 sooner and the tail current at t_d is higher. Stage 2's ramp is about ten
 times shorter and moves far less.
 
-The change that this calls for is a stage-1 ramp whose end level does not
-follow vdd, for example a ramp charged by a current from the bias rather
-than through a resistor from q1, or the slow edge moved onto the mirror's
-gate, whose level is set by the reference. It changes both stages' layout
-and needs a retrim, and has not been run yet, so the case stays listed.
+The shift grows with the ramp's time constant, so three shorter stage-1
+ramps were run, each drawn and extracted (make layout) and run through
+detect at tt with delay codes 5 and 6 at 1.80 and 1.98 V (`signoff sim
+signoff/pirquench.toml detect --corner tt_1v80_25 --at dcode=N --at
+vdd=V`):
+
+1. Ramp resistor 30 um (about 7 ns): slope 0.27 and 0.24 mV/dB at 1.80 V,
+   0.20 and 0.18 at 1.98 V; contrast 8.0 to 13.7 mV.
+2. 20 um (about 5 ns): slope 0.20 and 0.18 at 1.80 V, 0.15 and 0.12 at
+   1.98 V; contrast 6.8 to 8.1 mV.
+3. 10 um (about 2.4 ns, as fast as stage 2): slope 0.14 and 0.12 at 1.80
+   V, 0.09 and 0.07 at 1.98 V; contrast 6.6 to 7.6 mV.
+
+Each fails at 1.80 V already: stage 1 needs its slow edge (Stage 1 at 1.5
+times critical everywhere, attempt 1, met the same). Earlier codes were not
+run. The change that this calls for is a slow stage-1 edge whose end level
+does not follow vdd, for example the slow edge moved onto the tail mirror's
+gate, which charges towards a level set by the reference, or a ramp charged
+by a current from the bias. It adds devices to both stages' layout and
+needs a retrim, and has not been run, so the case stays listed with its best
+figure of 0.39 mV/dB at the recorded code.
