@@ -254,8 +254,9 @@ isolate a cause. No specification limit was eased.
      - Fixed, with one residue. On-state unit Q is 39 to 51 at ff, 36 to 43
        at tt and 32 to 44 at ss (extracted core), against 30. The lowest
        plate is -37 mV at ff. The largest voltage across a bank device is
-       2.017 V at 1.98 V, 37 mV over vdd, from the ripple that an on unit's
-       switch resistance leaves on its plates. It is listed.
+       2.017 V at 1.98 V, 37 mV over vdd, because a plate dips below vss.
+       Three attempts came to 2.0153 V at best (doc/failures.rst, Bank
+       device stress at 1.98 V). It is listed.
    * - D6
      - make trim chose the edge of its window at ss and ff.
      - medium

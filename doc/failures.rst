@@ -337,3 +337,24 @@ gate, which charges towards a level set by the reference, or a ramp charged
 by a current from the bias. It adds devices to both stages' layout and
 needs a retrim, and has not been run, so the case stays listed with its best
 figure of 0.39 mV/dB at the recorded code.
+
+Bank device stress at 1.98 V
+----------------------------
+The bank bench at ff_1v98_105 finds 2.017 V between two terminals of a bank
+device, 37 mV over vdd: a plate dips to -37 mV, below vss, and a terminal
+at vdd then sees 2.017 V from it. Three changes were drawn, extracted (make
+layout, DRC and LVS clean) and run through the bank and tank benches at
+ff_1v98_105:
+
+1. Every bank switch 1.3 times wider (55, 86 and 156 um): unit Q rose from
+   51, 42 and 39 to 62, 50 and 46, but the plate dipped to -38.5 mV and the
+   figure rose to 2.0185 V. The largest step fell to 2.30 %.
+2. The plate pull-downs 1 um wide in place of 0.42 um: -35.3 mV and
+   2.0153 V, Q unchanged.
+3. Both: -35.7 mV and 2.0157 V.
+
+A pull-down of 1.68 um did not fit beside its unit (DRC). The dip does not
+follow the switch's resistance, so it is not the ripple of an on switch, and
+which plate sets it has not been isolated. The bank is kept as it was; the
+case is listed with its best figure, 2.0153 V in the second attempt, which
+was not kept because it moves the figure by 2 mV only.

@@ -153,4 +153,4 @@ Before the fingers were merged, a detect run on the extracted core took 11 to 15
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. The Python model (and with it the rows sensitivity, sensitivity_stretch and model_agreement), the sequencer's OpenROAD flow, the datasheet and the model's fault are not built yet. At the crossings the log slope at tt with 1.98 V and the input stage's stress at -10 dBm with 1.98 V (0.02 mV over) miss (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns, and g2 - g1 is 0.19 per ns at ff against 0.2; each of the last three has three or more recorded attempts. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
+Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. The Python model (and with it the rows sensitivity, sensitivity_stretch and model_agreement), the sequencer's OpenROAD flow, the datasheet and the model's fault are not built yet. At the crossings the log slope at tt with 1.98 V and the input stage's stress at -10 dBm with 1.98 V (0.02 mV over) miss (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns, and g2 - g1 is 0.19 per ns at ff against 0.2; each of these has three or more recorded attempts in `doc/failures.rst`. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
