@@ -93,8 +93,12 @@ layout: build
 	signoff run signoff/core.toml
 	$(PYTHON_EXE) layout/render.py build/layout/pq_core.gds doc/pq_core_layout.png
 
-model datasheet:
+model:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 2
+
+# Write doc/datasheet.md from the last whole sign-off run
+datasheet: build/.requirements
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build
