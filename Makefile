@@ -6,6 +6,10 @@ CORE_GDS := build/layout/pq_core.gds
 CORE_NET := build/extracted/pq_core_merged.spice
 CORNERS := tt_1v80_25 ss_1v62_m40 ff_1v98_105
 CORNER  ?= tt_1v80_25
+comma   := ,
+empty   :=
+space   := $(empty) $(empty)
+CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 PIN     ?= -50
 PERIODS ?= 25
 VENV    := build/venv
@@ -93,8 +97,12 @@ layout: build
 	signoff run signoff/core.toml
 	$(PYTHON_EXE) layout/render.py build/layout/pq_core.gds doc/pq_core_layout.png
 
-model:
-	@echo "error: 'make $@' is not built yet; signoff/pending lists it" >&2; exit 2
+# Run the model at the three corners and print its figures and parameters
+model: build
+	@echo "model: block runs and the envelope model at $(CORNER_LIST), about 4 minutes"
+	@signoff sim $(CONFIG) model --corner $(CORNER_LIST) -j 3 --out build/model > build/model.log 2>&1 \
+	  || { tail -n 20 build/model.log >&2; exit 1; }
+	$(PYTHON) -m pirquench.model_run report build/model
 
 # Write doc/datasheet.md from the last whole sign-off run
 datasheet: build/.requirements

@@ -7,8 +7,9 @@ vref vref 0 {vdd}
 .include $ROOT/benches/reference.spi
 xref vref ibias chip_reference
 
-* quench clock through a kit inverter
-vclk clk_b 0 pulse({vdd} 0 0 0.2n 0.2n 40n 100n)
+* quench clock through a kit inverter, from clk_start
+.param clk_start=0
+vclk clk_b 0 pulse({vdd} 0 {clk_start} 0.2n 0.2n 40n 100n)
 vclock_supply clock_supply 0 {vdd}
 xclk clk_b 0 0 clock_supply clock_supply clk_q sky130_fd_sc_hd__inv_2
 
