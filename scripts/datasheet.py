@@ -318,7 +318,7 @@ def read_response(path):
 def read_csv(path, columns):
     """{first column: {column: float}} from a table with '#' lines above its header."""
     if not os.path.isfile(path):
-        raise DatasheetError(f"{path} is missing; make trim writes it")
+        raise DatasheetError(f"{path} is missing")
     with open(path, newline="", encoding="utf-8") as handle:
         lines = [line for line in handle if not line.startswith("#")]
     reader = csv.DictReader(lines)
@@ -336,6 +336,20 @@ def read_csv(path, columns):
             raise DatasheetError(f"{path}: {code} given twice")
         table[code] = entry
     return table
+
+
+def open_items(text):
+    """Rows of signoff/pending under the project's own keys, which have no colon."""
+    items = {}
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if ":" not in key:
+            if not reason.strip():
+                raise DatasheetError(f"signoff/pending: {key} has no reason")
+            items[key] = reason.strip()
+    return items
 
 
 def ports_table(readme):
@@ -527,12 +541,16 @@ def gather(root):
     data["trim"] = {}
     for corner in corners:
         code = codes[corner]["delay_code"]
-        model = read_csv(os.path.join(root, f"trim/model_{corner}.csv"), MODEL_COLUMNS)
+        folder = run_folder(spec, "model", corner)
+        model = read_csv(os.path.join(folder, "model_sweep.csv"), MODEL_COLUMNS)
         sweep = read_csv(os.path.join(root, f"trim/sweep_{corner}.csv"), SWEEP_COLUMNS)
         if int(code) not in model or int(code) not in sweep:
-            raise DatasheetError(f"delay code {int(code)} at {corner} is missing from "
-                                 f"trim/model_{corner}.csv or trim/sweep_{corner}.csv")
+            raise DatasheetError(f"delay code {int(code)} at {corner} is missing from the run's "
+                                 f"model_sweep.csv or from trim/sweep_{corner}.csv")
         data["trim"][corner] = (model[int(code)], sweep[int(code)])
+
+    # Read the design's own open items
+    data["open_items"] = open_items(read_text(root, "signoff/pending"))
 
     # Read the README and check the pictures
     readme = read_text(root, "README.md")
@@ -625,7 +643,8 @@ def render(data):
         "",
         "The trim writes trim/codes.csv and the generated trim/codes.spice, with the sweeps in "
         "trim/model_CORNER.csv and trim/sweep_CORNER.csv. Every row of the sign-off run is taken at "
-        "these codes. Contrast and slope are the detect bench's at the chosen code.",
+        "these codes. Contrast and slope below are those of the last detect sweep at the recorded "
+        "code, and the model sensitivity is the sign-off run's.",
         "",
         "| Corner | Tank 1 code | Tank 2 code | Delay code | t_d (ns) | Model sensitivity (dBm, "
         ".noise estimate) | -60 dBm contrast (mV) | Log slope (mV/dB) |",
@@ -677,6 +696,9 @@ def render(data):
     if pending:
         out += ["", "These rows stand in signoff/pending, with the reason the run printed:", ""]
         out += [f"- {name}: {reason}" for name, reason in pending.items()]
+    if data["open_items"]:
+        out += ["", "signoff/pending also lists these open items of the design:", ""]
+        out += [f"- {name}: {reason}" for name, reason in data["open_items"].items()]
     out += [
         "",
         "## Log response",

@@ -47,7 +47,7 @@ def project(root):
         short = corner[:2]
         copy(f"model_response_{short}.csv", root, f"{spec}/model/{corner}/model_response.csv")
         copy(f"detect_post_{short}.log", root, f"{spec}/detect/{corner}/post.log")
-        copy("trim_model.csv", root, f"trim/model_{corner}.csv")
+        copy("model_sweep.csv", root, f"{spec}/model/{corner}/model_sweep.csv")
         copy("trim_sweep.csv", root, f"trim/sweep_{corner}.csv")
     for image in datasheet.IMAGES:
         os.makedirs(os.path.dirname(os.path.join(root, image)), exist_ok=True)
