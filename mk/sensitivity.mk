@@ -1,0 +1,17 @@
+# Receiver SNR on transistors, outside CI
+
+SENSITIVITY_PIN_FILE ?=
+
+# Take PIN and PERIODS only from the command line or the environment, because
+# the Makefile's own defaults belong to make sim.
+sensitivity_given = $(if $(filter command line environment environment override,$(origin $(1))),$($(1)))
+SENSITIVITY_ARGS = --pin '$(call sensitivity_given,PIN)' --pin-file '$(SENSITIVITY_PIN_FILE)' \
+  $(if $(call sensitivity_given,PERIODS),--periods '$(PERIODS)')
+
+.PHONY: sensitivity
+
+# Check the arguments, build, then run the carrier-off and carrier-on pair
+sensitivity:
+	@python3 scripts/sensitivity.py --check $(SENSITIVITY_ARGS)
+	@$(MAKE) --no-print-directory build
+	$(PYTHON) scripts/sensitivity.py $(SENSITIVITY_ARGS)
