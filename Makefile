@@ -16,6 +16,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 
 include mk/sequencer.mk
+include mk/sensitivity.mk
 include mk/flow.mk
 
 .PHONY: all build sim trim test unit blocks wakeup-phases crossings model layout datasheet clean check-corner check-pin

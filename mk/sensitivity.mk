@@ -1,6 +1,7 @@
 # Receiver SNR on transistors, outside CI
 
-SENSITIVITY_PIN_FILE ?=
+# make model writes the model's sensitivity at tt here
+SENSITIVITY_PIN_FILE ?= build/model/sensitivity_tt_1v80_25.txt
 
 # Take PIN and PERIODS only from the command line or the environment, because
 # the Makefile's own defaults belong to make sim.

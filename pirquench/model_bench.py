@@ -210,6 +210,8 @@ def ramp_control():
 def cycle_means(time, value, centres):
     """Means over one carrier cycle around each centre, which removes the 2w ripple."""
     cycle = 1 / 2.44e9
+    if np.min(centres) - cycle / 2 < time[0] or np.max(centres) + cycle / 2 > time[-1]:
+        raise MeasureError("a carrier cycle to average lies outside the run")
     return np.array([np.mean(value[(time > c - cycle / 2) & (time <= c + cycle / 2)]) for c in centres])
 
 
@@ -237,7 +239,8 @@ def read_ramp(folder, vdd):
         raise MeasureError("the last on-phase leaves too little of the run around it")
     tail1 = cycle_means(time, wave["tail1"], rise + grid)
     tail2 = cycle_means(time, wave["tail2"], rise + trim_delay + grid)
-    tail2_fall = cycle_means(time, wave["tail2"], fall + grid)
+    after = grid[fall + grid < time[-1] - 1e-9]
+    tail2_fall = np.interp(grid, after, cycle_means(time, wave["tail2"], fall + after))
 
     # hold stage 2's edge past the q1 fall, for codes shorter than this one
     held = grid > fall - rise - trim_delay - 1e-9

@@ -23,6 +23,7 @@ STOPPED = (0.3e-6, 2)
 SECTION_60 = (0.87e-6, 6)
 SECTION_50 = (1.57e-6, 6)
 AGREE_FIRST_QUENCH = (0.65e-6, 0.75e-6)
+AGREE_CARRIER_HZ = 2.44e9 + 10e6 / 6
 
 
 class RunError(RuntimeError):
@@ -290,6 +291,7 @@ def run_agree(settings):
     # run the model, noise-free with a nominal pair as on the transistors
     rx = receiver(settings, recorded)
     rx.offset = 0.0
+    rx.carrier = AGREE_CARRIER_HZ
     delay = rx.timing.delays[recorded["delay_code"]]
     emf = [0.0, model.emf_volts(-60.0), model.emf_volts(-50.0)]
     means = rx.simulate(emf, delay, periods=1, noise=False, kick=False)[:, 0]
@@ -319,6 +321,12 @@ def report(folder):
         if "sensitivity_dbm" not in columns[corner]:
             raise RunError(f"{logs[0]}: the model printed no sensitivity")
     names = list(columns[codes.CORNERS[0]])
+
+    # leave the typical figure for make sensitivity
+    typical = codes.CORNERS[0]
+    (Path(folder) / f"sensitivity_{typical}.txt").write_text(
+        f"# model sensitivity at {typical} from make model, a .noise estimate\n"
+        f"{float(columns[typical]['sensitivity_dbm']):.1f}\n")
     print("model: figures and parameters; the sensitivity is a .noise estimate")
     print(f"{'':24s}" + "".join(f"{corner:>14s}" for corner in codes.CORNERS))
     for name in names:

@@ -67,7 +67,7 @@ def resolve_pin(pin, pin_file):
         return read_pin_file(pin_file)
     if pin_file:
         raise UsageError(f"PIN is not given and SENSITIVITY_PIN_FILE {pin_file} does not exist; "
-                         "give PIN=-72 (dBm)")
+                         "run make model, which writes the model's level there, or give PIN=-72 (dBm)")
     raise UsageError("PIN is required: give PIN=-72 (dBm), or SENSITIVITY_PIN_FILE naming a file "
                      "that holds it")
 
