@@ -11,7 +11,8 @@ from pirquench import codes, model
 from pirquench import model_bench as blocks
 from pirquench.measure import MeasureError, load_wrdata, period_means, rising_edges
 
-# trim bars, as in the transistor sweep
+# Trim bars. The delay's mismatch spread is about one step at ss (0.73 ns over
+# 20 samples), so the slope is held half a step longer than the code's own delay.
 SLOPE_MV_DB = 0.5
 SPREAD_STEPS = 0.5
 
@@ -115,7 +116,7 @@ def receiver(settings, recorded):
 
 
 def held_slope(sweep, code, spread=SPREAD_STEPS):
-    """Model slope at the code's delay plus spread steps, where it falls."""
+    """Slope at the code's delay plus spread steps, by the next longer code where it falls."""
     slope = sweep[code]["slope_mv_db"]
     later = sweep.get(code + 1)
     if later is not None and later["slope_mv_db"] < slope:

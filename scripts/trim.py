@@ -15,7 +15,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from pirquench import codes  # noqa: E402
-from pirquench.model_run import read_sweep  # noqa: E402
+from pirquench.model_run import SLOPE_MV_DB, SPREAD_STEPS, held_slope, read_sweep  # noqa: E402
 from pirquench.delay_codes import read_delays  # noqa: E402
 from pirquench.measure import MeasureError  # noqa: E402
 from pirquench.noise_source import start_sources  # noqa: E402
@@ -25,15 +25,11 @@ import detect_post  # noqa: E402
 CONFIG = "signoff/pirquench.toml"
 SWEEP_CORNER = "tt_1v80_25"
 WORK = os.path.join(ROOT, "build", "trim")
-SLOPE_MV_DB = 0.5
 CONTRAST_MV = 10.0
 SPAN = 2
 LAST_CODE = 15
 NOISE_FILE = os.path.join(ROOT, "trim", "noise.spice")
 
-# The delay's mismatch spread is about one step at ss (0.73 ns over 20 samples), so
-# the slope is held half a step longer than the code's own delay.
-SPREAD_STEPS = 0.5
 VDD = {"tt_1v80_25": 1.80, "ss_1v62_m40": 1.62, "ff_1v98_105": 1.98}
 
 
@@ -94,15 +90,6 @@ def sweep_point(corner, code, tanks, reuse=False):
     print(f"trim: {corner} delay code {code:2d}: contrast {figures['contrast_mv']:7.2f} mV, "
           f"slope {figures['slope_mv_db']:6.3f} mV/dB{note}", flush=True)
     return figures
-
-
-def held_slope(points, code, spread=SPREAD_STEPS):
-    """Slope at the code's delay plus spread steps, by the next longer code where it falls."""
-    slope = points[code]["slope_mv_db"]
-    later = points.get(code + 1)
-    if later is not None and later["slope_mv_db"] < slope:
-        slope += spread * (later["slope_mv_db"] - slope)
-    return slope
 
 
 def model_choice(corner, tanks):
