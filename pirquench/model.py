@@ -1,12 +1,11 @@
 """Envelope model of the two-stage receiver."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
 CARRIER_HZ = 2.44e9
-BOLTZMANN = 1.380649e-23
 SOURCE_OHM = 50.0
 PERIOD_S = 100e-9
 FILTER_TAU_S = 398e-9
@@ -180,7 +179,6 @@ class Receiver:
     detector: Detector
     offset: float = 0.0       # stage-2 pair input offset (V)
     carrier: float = CARRIER_HZ
-    notes: dict = field(default_factory=dict)
 
     @property
     def injection(self):

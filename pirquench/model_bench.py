@@ -13,7 +13,7 @@ from pirquench.measure import MeasureError, load_wrdata, rising_edges, falling_e
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(16)
 
-# quench gate levels of the admittance sweep, volts
+# quench gate levels of the admittance sweep, volts, each capped at vdd
 GATE_LEVELS = (0.0, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80,
                0.90, 1.00, 1.20, 1.40, 9.99)
 
@@ -25,8 +25,8 @@ DETECTOR_FALL_S = 40e-9
 # mismatch draw of the stage-2 pair
 MISMATCH_DEVICES = 40
 
-RAMP_STOP_S = 200e-9 + 10e-9
-TANK_STAND_IN_OHM = 100.0
+# two quench periods and a margin past the second q1 fall
+RAMP_STOP_S = 210e-9
 
 SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
