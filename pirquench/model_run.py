@@ -4,6 +4,7 @@ import argparse
 import csv
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -335,6 +336,13 @@ def report(folder):
     return 0
 
 
+def cpu_minutes():
+    """CPU time of this process and the simulations it ran, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("model", "agree", "report"))
@@ -348,7 +356,9 @@ def main(argv=None):
             return 1
     try:
         settings = signoff_settings()
-        return run_model(settings) if arguments.bench == "model" else run_agree(settings)
+        status = run_model(settings) if arguments.bench == "model" else run_agree(settings)
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
+        return status
     except (RunError, blocks.BenchError, MeasureError, ValueError, OSError) as error:
         print(f"model_run: {error}", file=sys.stderr)
         return 1
