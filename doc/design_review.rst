@@ -61,13 +61,17 @@ says otherwise.
        22 ns in steps under half the window.
      - growth bench (tau1 and gain at every code's t_d); make trim's
        transistor sweep of contrast and slope over all 16 codes.
-     - Open (listed under the model). tau1 is 2.44, 2.34 and 3.11 ns at tt,
-       ss and ff (growth bench). With the finer line the window from stage
-       1's gain at t_d (14 to 29.5 dB) lies at codes 14 to 15 at tt and 15 at
-       ff, and past the line's end at ss, while make trim takes codes 5, 11
-       and 5, where stage 1 gives -0.3, 3.3 and 4.5 dB. The transistor sweep
-       finds its best contrast and slope before stage 1 grows, so the window
-       is to be re-derived with the model.
+     - Re-derived on the model (make model, doc/model.rst). The model's stage
+       1 gains 0.0, 1.7 and 3.3 dB by the recorded t_d at tt, ss and ff, and
+       the 14 to 29.5 dB window lies at no code of the line at any corner.
+       The slope bar binds first: stage 1 under a -40 dBm carrier reaches half
+       its swing 20.9, 23.8 and 20.2 ns after q1 rises, and the model's slope
+       falls below 0.5 mV/dB once t_d comes within 10 to 12 ns of that (codes
+       8, 12 and 8). The receiver therefore works as stage 2's own
+       regeneration of the tank-1 envelope, with stage 1 as a slow filter,
+       not in R4's window. The model's own best code is 5, 9 and 0; at ff
+       code 0 is the short end of the line, so make trim fails there (listed
+       under trim).
    * - R5
      - The agreement figure was mostly stage 2's plateau, and single readings
        of det_out move by 9 % with the quench ripple.
@@ -76,8 +80,11 @@ says otherwise.
        whole quench periods.
      - tests/test_measure.py (period mean of a pulse train at every start
        phase); agree bench.
-     - period mean tested. The model and the agree bench are not built yet
-       (pending).
+     - period mean tested; agree bench built (pirquench/model_run.py, tests in
+       tests/test_model.py). Unmet: 38.7 % at tt, from the rise between -60
+       and -50 dBm (13.8 mV on the model against 9.9 mV); the rise at -50 dBm
+       over the stopped level is within 14.4 % (doc/failures.rst, Model
+       agreement); listed.
    * - R6
      - Wake-up at the slow corner read 0.12 us early from a short run and one
        enable phase.
@@ -158,9 +165,11 @@ says otherwise.
      - Stage 2's tail ramps over about 2 ns; detect with fixed-seed mismatch
        and random carrier phase; the kick in the model's sensitivity.
      - detect bench with mismatch samples; model bench.
-     - Still open (listed under the model). The ramp is built and
-       detect_short runs 3 mismatch samples at tt and ss, but the carrier is
-       locked to the quench clock and the model is not built.
+     - In the model: stage 2's offset from 40 pair devices with the kit's
+       mismatch (5.8, 6.2 and 5.3 mV at tt, ss and ff) rings 32, 53 and 16 uV
+       into tank 2 on its tail edge, at a carrier phase drawn for each period
+       (make model). The transistor benches still lock the carrier to the
+       quench clock except the agree bench (design review E3).
    * - C3
      - The common-gate device saw about 2.4 V from drain to source in every
        quench cycle at 1.98 V.

@@ -358,3 +358,82 @@ follow the switch's resistance, so it is not the ripple of an on switch, and
 which plate sets it has not been isolated. The bank is kept as it was; the
 case is listed with its best figure, 2.0153 V in the second attempt, which
 was not kept because it moves the figure by 2 mV only.
+
+Model tail edges from the quench gate
+-------------------------------------
+The first cut of the model (doc/model.rst) mapped each stage's quench gate,
+taken from a transient, through the tail current of a DC sweep of that gate.
+It grew stage 1 about 1 ns early and stage 2 too fast, because the tail
+mirror's gate sags by about 0.2 V when the quench switch turns on and then
+recovers through the 10 uA diode (design review E6): stage 2's tail reaches
+0.84 mA 10 ns after its q2 edge and 1.59 mA after 30 ns (tt_1v80_25, pq_core
+on its inductors, kicked into oscillation). The model bench now takes both
+tail currents from the inductor currents of that transient, and gm, C and the
+resonance against the tail current from the DC sweep.
+
+Model agreement
+---------------
+The agree bench holds the model to 15 % of the transistors at tt_1v80_25 on
+two rises of det_raw's period mean (design review R5). Its transistor run
+gives 102.3 mV at -50 dBm over the level with the quench stopped, and 9.9 mV
+from -60 to -50 dBm. Versions 1 to 4 of the model were compared with it with
+the model's carrier at exactly 2.44 GHz:
+
+1. Tails from the quench gate through the DC sweep, tanh pair: 70.7 mV
+   (30.9 %) and 10.2 mV (2.7 %).
+2. Tails from the inductor currents, square-law pair with its steered
+   current scaled by the swing at the end of the on-phase: 91.6 mV (10.4 %)
+   and 13.2 mV (32.8 %).
+3. As 2, with the follower's rise time constant (1.34 ns at tt, from the
+   detector's step response): 86.9 mV (15.0 %) and 13.0 mV (30.8 %).
+4. As 3 with a tanh or a clipped-linear pair in place of the square law:
+   77.9 mV (23.8 %) and 11.1 mV (11.6 %), and 89.3 mV (12.7 %) and 14.0 mV
+   (40.6 %).
+
+The bench's carrier sits 10 MHz / 6 above 2.44 GHz so that its phase walks
+against the quench, and the model now runs that carrier too. Version 3 then
+gives 87.5 mV (14.4 %) and 13.8 mV (38.7 %), the figure that the bench
+prints. A first transistor run read the stopped level from 0.1 to 0.3 us
+after en, while det_raw was still charging the filter through the settle
+switch (3 mV apart between the two periods), so the bench now holds the
+quench to 0.5 us and reads that level over its last 0.2 us.
+
+A DC sweep of the extracted stage-2 pair with its tail fully on followed the
+square law within 2 %, so the square law is kept. In version 3 the stage-2
+envelope grows at the transistors' rate (the coupled bench at -60 dBm), but
+its plateau keeps a larger gap between -60 and -50 dBm to the end of the
+on-phase (30 mV against 16 mV of det_raw at 40 ns). That gap comes from the
+two stages pulling each other once both swing: the second rise moved from
+3.5 to 8.3 mV with the coupling halved or raised by half, and from 11.1 to
+15.9 mV with the carrier 5 MHz below or above.
+
+5. A fifth version carried the shift of each stage's own frequency with its
+   swing, read cycle by cycle from the tail-current transient (30 and 21 MHz
+   at full swing at tt, 58 and 27 MHz at ss). At tt it gave 90.7 mV (11.3 %)
+   and 11.9 mV (19.6 %), but at ss it turned the -60 dBm contrast negative
+   (-3.1 mV against 32.5 mV on transistors) and the sensitivity to -28.6 dBm,
+   so it was not kept. How much of the measured shift is the tail current's
+   own pull, which that reading did not separate, has not been checked.
+
+The row stands in signoff/pending with the kept version's figure.
+
+Model trim at the fast corner
+-----------------------------
+make trim now takes the delay code with the best model sensitivity among the
+codes whose model slope holds 0.5 mV/dB half a step later. Its run on this
+design picked codes 5, 9 and 0 at tt, ss and ff, and failed at ff, because
+code 0 is the short end of the line: the model's sensitivity there is -74.6
+dBm at code 0 against -71.8 dBm at the recorded code 5, and improves towards
+shorter delays over codes 0 to 8. The trim wrote nothing, so the recorded
+codes are still those of the transistor sweep (5, 11 and 5), and delay_span
+counts its spare codes around those delays. Both are listed.
+
+The transistors do not bear the model's preference out on contrast. detect
+at ff_1v98_105 gives 10.1 and 13.4 mV of -60 dBm contrast at codes 0 and 2
+(slope 1.09 and 0.86 mV/dB), against 18.8 and 21.0 mV at codes 4 and 5 from
+the trim sweep, while the model's contrast stays between 9.0 and 10.6 mV
+over codes 0 to 5 (make model). The model's -60 dBm response is low at every
+corner (50 to 65 % of the transistors' contrast at the recorded codes, and
+73.9 against 92.3 mV over the stopped level on the agree bench), so its
+sensitivity ranking between codes at ff is not trusted until that is found.
+The SNR on transistors at ff has not been run.

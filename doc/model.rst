@@ -28,16 +28,18 @@ With a1 and a2 the differential envelopes of tank 1 and tank 2:
 
 G is the tank's loss with its tail off, gm the pair's negative conductance at
 the tail current I(t), and dw the tank's offset from the carrier, which moves
-with I. L is the describing function of a square-law pair, 1 while the pair is
-linear and (4/pi)/x once it is fully steered. xi scales the steered current,
-because a switching pair's tail current is not flat over a carrier cycle. A DC
-sweep of the extracted pair with its tail fully on followed the square law
-within 2 % up to full steering (tt_1v80_25). Y is the current that the injection stage puts into
-tank 1 per volt of source emf. The input noise n_e is referred to the same emf,
-so the antenna signal e and the noise of the injection stage, tank 1 and its
-pair share one path. Each noise term is white, with each quadrature carrying
-the one-sided .noise density, and the pair's share of the noise power follows
-its gm along the tail's edge.
+with I. The model does not carry the shift of a stage's own frequency with its
+swing (doc/failures.rst, Model agreement). L is the describing function of a
+square-law pair, 1 while the pair is linear and (4/pi)/x once it is fully
+steered. xi scales the steered current, because a switching pair's tail
+current is not flat over a carrier cycle. A DC sweep of the extracted pair
+with its tail fully on followed the square law within 2 % up to full steering
+(tt_1v80_25). Y is the current that the injection stage puts into tank 1 per
+volt of source emf. The input noise n_e is referred to the same emf, so the
+antenna signal e and the noise of the injection stage, tank 1 and its pair
+share one path. Each noise term is white, with each quadrature carrying the
+one-sided .noise density, and the pair's share of the noise power follows its
+gm along the tail's edge.
 
 Stage 2's tail turns on at t_d. An input offset V_os of stage 2's pair puts a
 current gm2(t) V_os into tank 2 on that edge, and only its content at the

@@ -30,8 +30,11 @@ The core (pq_core) is drawn and every row below runs on its extracted netlist, w
 | powerdown_current, vdd and ibias | at most 2 uA | 0.051 uA | CI, pirquench.toml, powerdown, ff_1v98_105; extracted core |
 | delay_span, codes to spare | at least 2 | 5, 4, 5 in every one of 20 mismatch samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | CI, pirquench.toml, sequencer command; RTL in Icarus |
-| sensitivity, sensitivity_stretch (-80 dBm), model_agreement | -68 dBm, -80 dBm, 15 % | not built yet | model and agree benches, not built |
-| sequencer slack and routing | 0 ns, 0 violations | not built yet | flow bench, not built |
+| sensitivity, 10 dB SNR (.noise estimate) | at most -68 dBm | -74.8, -74.6, -71.8 dBm | CI, pirquench.toml, model, tt, ss, ff; model from block runs on the extracted core |
+| sensitivity_stretch | at most -80 dBm, gates nothing | -74.8 dBm, missed | CI, pirquench.toml, model, tt_1v80_25; model |
+| model_agreement | at most 15 % | 38.7 %, unmet (signoff/pending) | CI, pirquench.toml, agree, tt_1v80_25; model against transistors, extracted core |
+| sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 8.562 ns, 0.203 ns (worst of slow and fast, 5 % derate) | CI, pirquench.toml, flow; routed sequencer, stock OpenROAD flow |
+| sequencer_routing | 0 violations | 0 | CI, pirquench.toml, flow; routed sequencer |
 
 The project adds rows of its own. They are not the specification's, and they hold the design review's fixes.
 
@@ -42,7 +45,7 @@ The project adds rows of its own. They are not the specification's, and they hol
 | stage2_margin | at least 1.5 | 2.15, 2.28, 1.87 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
 | stage1_margin | at least 1.5 | 1.95, 2.07, 1.70 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
 
-The rows not built yet stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. `signoff run signoff/core.toml` signs off the drawn core alone: DRC in both decks, LVS, extraction and its own row (the weaker stage's amplitude with the tails held on) at three corners.
+The rows that are not met stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. `signoff run signoff/core.toml` signs off the drawn core alone: DRC in both decks, LVS, extraction and its own row (the weaker stage's amplitude with the tails held on) at three corners.
 
 The block benches carry no rows, and CI does not run them. They were run with `signoff sim signoff/pirquench.toml BENCH --corner CORNER` at the recorded codes, with pq_core extracted wherever the bench contains it.
 
@@ -82,7 +85,21 @@ make test
 
 Both commands install the pinned Python packages of `requirements.txt` and build the sequencer netlist and its co-simulation model first.
 
-Other targets: `make trim` sets the codes (below), `make layout` draws and signs off the core, `make crossings` runs the crossings, `make blocks CORNER=...` runs the block benches (tank, core, growth, coupled, detector, inject, inject_noise), and `make wakeup-phases` runs the rx bench at ss_1v62_m40 with en at ten phases of clk_q. `make model` and `make datasheet` are not built yet and stop with an error.
+Other targets:
+
+| Target | What it does | Time on 8 cores |
+|---|---|---|
+| `make model` | the model bench at the three corners, then a table of its figures and parameters (below) | 4 minutes |
+| `make trim` | sets the codes (below) | 25 minutes |
+| `make sensitivity` | the receiver on transistors at tt_1v80_25 with the carrier off and on, for the SNR at one input power (below) | SENSITIVITY_TIME |
+| `make datasheet` | writes doc/datasheet.md from the last whole sign-off run (`make test`) | seconds |
+| `make layout` | draws the core, signs it off and renders its picture | 3 minutes |
+| `make flow` | takes pq_sequencer through the stock OpenROAD flow on sky130hd into build/flow | 4 minutes |
+| `make crossings` | runs the crossings | 11 minutes |
+| `make blocks CORNER=...` | runs the block benches (tank, core, growth, coupled, detector, inject, inject_noise) | 5 minutes |
+| `make wakeup-phases` | runs the rx bench at ss_1v62_m40 with en at ten phases of clk_q | 15 minutes |
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the wake-up timing, the trim procedure and every row with its margin and source.
 
 ## Ports
 
@@ -104,19 +121,46 @@ bias_en follows en at once. en is synchronised in two flops on rising edges of c
 
 ## Trim
 
-`make trim` sets every code at the three corners, on the extracted core. It runs the tank bench, an .ac run of each tank for all eight bank codes with the other tank present and its own pair at the critical tail current (the quench gate is bisected until the tank's net conductance just stays positive), and takes the code whose resonance lies nearest 2.44 GHz. It fails, and writes nothing, when a tank needs code 0 or 7. It then sizes the two noise sources of the detect bench from the noise bench at each corner and writes `trim/noise.spice`. Last, it runs the detect bench over a window of five delay codes around the delay recorded before, and takes the code with the largest -60 dBm contrast among those whose log slope still reaches 0.5 mV/dB half a step later, which covers the delay's mismatch spread. The window widens by two codes while the choice sits on its edge, and the trim fails when the choice is an end of the line. The result is `trim/codes.csv` (tank codes, delay code and its delay in ns for each corner), the generated `trim/codes.spice` and `trim/noise.spice` that select by `corner_index`, `trim/sweep_CORNER.csv` with every point of the last sweep, and the plot below. All of these are generated by `scripts/trim.py` and committed with it. Every row is taken at these codes.
+`make trim` sets every code at the three corners, on the extracted core, in four steps.
 
-| Corner | Tank 1 code | Tank 2 code | Delay code | t_d (ns) | -60 dBm contrast (mV) | Log slope (mV/dB) |
-|---|---|---|---|---|---|---|
-| tt_1v80_25 | 3 | 3 | 5 | 7.97 | 19.8 | 0.80 |
-| ss_1v62_m40 | 1 | 1 | 11 | 13.30 | 32.5 | 0.52 |
-| ff_1v98_105 | 6 | 6 | 5 | 7.63 | 21.0 | 0.53 |
+1. The tank bench runs an .ac analysis of each tank for all eight bank codes, with the other tank present and its own pair at the critical tail current (the quench gate is bisected until the tank's net conductance just stays positive), and the code whose resonance lies nearest 2.44 GHz is taken. The trim fails when a tank needs code 0 or 7.
+2. The noise bench sizes the detect bench's two noise sources at each corner, and `trim/noise.spice` is written.
+3. The model bench computes every delay code at each corner (Model, below), and the code with the best model sensitivity is taken among the codes whose model log slope still reaches 0.5 mV/dB half a step later, which covers the delay's mismatch spread. The trim fails when that code is an end of the line.
+4. The detect bench runs that code and two codes on each side on transistors, and the trim fails when the chosen code misses 10 mV of -60 dBm contrast, or 0.5 mV/dB of slope half a step later, there.
 
-The line steps 0.60, 0.73 and 0.48 ns at tt, ss and ff. At tt, code 6 gives 20.2 mV at 0.48 mV/dB, below the bar. At ss, code 12 gives 33.2 mV at 0.49 mV/dB. At ff, code 6 gives 22.3 mV at 0.48 mV/dB. The sweep comes from the same design as the Results above, from the last `make trim`.
+The result is `trim/codes.csv` (tank codes, delay code and its delay in ns for each corner), the generated `trim/codes.spice` and `trim/noise.spice` that select by `corner_index`, `trim/model_CORNER.csv` and `trim/sweep_CORNER.csv` with the model's and the transistors' sweeps, and the plot below. All of these are generated by `scripts/trim.py` and committed with it. Every row is taken at these codes.
 
-The sweep shows the two-stage technique. The contrast rises with the delay while stage 2 samples a stage 1 that has not yet lifted the carrier above the noise, and the log slope falls as stage 1 saturates on the -40 dBm carrier before stage 2 starts. The contrast also depends strongly on how closely tank 1 sits on the carrier: stage 1 grows slowly near critical, so its regenerative bandwidth is only tens of MHz, and a tank 2 % off the carrier lost most of its contrast in the design work (doc/failures.rst).
+The last `make trim` on this design took codes 5 and 9 at tt and ss on the model and stopped at ff, where the model's best code is 0, the short end of the line (-74.6 dBm at code 0 against -71.8 dBm at code 5). It wrote nothing, so the recorded codes below are still those of the earlier trim, which took the delay with the largest transistor contrast among the codes that held the slope bar. This stands in `signoff/pending` (trim), and `delay_span` counts its spare codes around these recorded delays, not around the model's best delay at ff.
+
+| Corner | Tank 1 code | Tank 2 code | Delay code | t_d (ns) | -60 dBm contrast (mV) | Log slope (mV/dB) | Model sensitivity (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_25 | 3 | 3 | 5 | 7.97 | 19.8 | 0.80 | -74.8 |
+| ss_1v62_m40 | 1 | 1 | 11 | 13.30 | 32.5 | 0.52 | -74.6 |
+| ff_1v98_105 | 6 | 6 | 5 | 7.63 | 21.0 | 0.53 | -71.8 |
+
+Contrast and slope come from the earlier trim's detect sweep, the model sensitivity from the CI run. The line steps 0.60, 0.73 and 0.48 ns at tt, ss and ff.
+
+The plot shows the model (lines, from the CI run's model bench) against the detect sweep of the earlier trim (points), by delay code; `scripts/trim.py --plot FOLDER` redraws it from the model runs of a sign-off run in FOLDER. Both show the two-stage technique. The contrast rises with the delay while stage 2 samples a stage 1 that has not yet lifted the carrier above the noise, and the log slope falls once stage 2 starts so late that a -40 dBm carrier, lifted by stage 1, saturates it at once. The model's contrast is 50 to 65 % of the transistors' at the recorded codes, and its slope falls below the bar up to two codes later than theirs at tt and ff, so the model's choice needs the transistor check. The contrast also depends strongly on how closely tank 1 sits on the carrier: stage 1 grows slowly near critical, so its regenerative bandwidth is only tens of MHz, and a tank 2 % off the carrier lost most of its contrast in the design work (doc/failures.rst).
 
 ![Delay-code sweep](doc/contrast_sweep.png)
+
+## Model
+
+`pirquench/model.py` follows the envelopes of both tanks through one quench period and turns the stage-2 envelope into det_raw, over 600 periods with white noise from a fixed seed. Each stage grows at (gm(t) L - G) / 2C, where the tail current sets gm(t) along its edge and L is the steered pair's describing function, and the stages couple through the transformer at kappa. The model bench takes every parameter from block runs at the corner of the run: .ac and .noise of each tank against its tail current, the injection and the coupling, a transient of both tails and of the 16 delay codes, the detector on a stepped burst, and stage 2's pair offset from the kit's mismatch, which kicks tank 2 at a random carrier phase in every period. [doc/model.rst](doc/model.rst) gives the equations and the block run behind each parameter.
+
+The sensitivity is the lowest input power at which the squared change of det_out's mean, over the variance of det_out with the carrier off after the 400 kHz filter, reaches 10 dB. It rests on .noise densities, so it is a .noise estimate. `make model` prints, at each corner:
+
+| Figure | tt_1v80_25 | ss_1v62_m40 | ff_1v98_105 |
+|---|---|---|---|
+| sensitivity at the recorded code (dBm) | -74.8 | -74.6 | -71.8 |
+| model's own best code and its sensitivity (dBm) | 5, -74.8 | 9, -75.7 | 0, -74.6 |
+| stage-1 gain at the recorded t_d (dB) | 0.0 | 1.7 | 3.3 |
+| stage 1 at half its swing, -40 dBm carrier (ns after q1) | 20.9 | 23.8 | 20.2 |
+| stage-2 offset (mV) and its kick (uV) | 5.8, 32 | 6.2, 53 | 5.3, 16 |
+
+The model explains where the sweep's best code sits. Stage 1 has barely started to grow at the recorded delays, and the 14 to 29.5 dB window of stage-1 gain that the design review derived (R4) lies at no code of the line at any corner, because the slope bar binds first: the model's slope falls below 0.5 mV/dB once t_d comes within 10 to 12 ns of the time at which a -40 dBm carrier takes stage 1 to half its swing (codes 8, 12 and 8). The receiver therefore works as stage 2's own regeneration of the tank-1 envelope, with stage 1 as a slow filter ahead of it. The agree bench compares the model with the transistors at tt (model_agreement), and misses (Open items).
+
+`make sensitivity` checks the model's figure on transistors: the receiver at tt_1v80_25 with both noise sources, once with the carrier off and once on at one power, SENSITIVITY_PERIODS periods each. SENSITIVITY_RESULT
 
 ## Layout
 
@@ -153,4 +197,4 @@ Before the fingers were merged, a detect run on the extracted core took 11 to 15
 
 ## Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. The Python model (and with it the rows sensitivity, sensitivity_stretch and model_agreement), the sequencer's OpenROAD flow, the datasheet and the model's fault are not built yet. At the crossings the log slope at tt with 1.98 V and the input stage's stress at -10 dBm with 1.98 V (0.02 mV over) miss (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns, and g2 - g1 is 0.19 per ns at ff against 0.2; each of these has three or more recorded attempts in `doc/failures.rst`. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
+Everything that is not met stands in `signoff/pending`, which CI prints. model_agreement misses at 38.7 % (the model's rise from -60 to -50 dBm, 13.8 mV against 9.9 mV; doc/failures.rst, Model agreement, five recorded versions). `make trim` on the model stops at ff, where the model's best delay is code 0, the short end of the line, so the recorded delay codes are still the earlier transistor trim's. The stretch sensitivity of -80 dBm is missed at tt (-74.8 dBm) and gates nothing. At the crossings the log slope at tt with 1.98 V and the input stage's stress at -10 dBm with 1.98 V (0.02 mV over) miss (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns, and g2 - g1 is 0.19 per ns at ff against 0.2; each of these has three or more recorded attempts in `doc/failures.rst`. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
