@@ -220,7 +220,7 @@ def run_model(settings):
     write_sweep(settings["folder"] / "model_sweep.csv", rx, sweep, gains)
 
     # figures at the recorded code, then the model's own choice
-    code = recorded["delay_code"]
+    code = anchor_code(recorded)
     write_response(settings["folder"] / "model_response.csv", sweep[code])
     try:
         chosen = best_code(sweep)
@@ -294,7 +294,7 @@ def run_agree(settings):
     rx = receiver(settings, recorded)
     rx.offset = 0.0
     rx.carrier = AGREE_CARRIER_HZ
-    delay = rx.timing.delays[recorded["delay_code"]]
+    delay = rx.timing.delays[anchor_code(recorded)]
     emf = [0.0, model.emf_volts(-60.0), model.emf_volts(-50.0)]
     means = rx.simulate(emf, delay, periods=1, noise=False, kick=False)[:, 0]
     stopped = rx.detector.idle + rx.detector.follow(rx.stopped_amplitude(model.emf_volts(-50.0)))
