@@ -63,7 +63,7 @@ The block benches carry no rows, and CI does not run them. They were run with `s
 
 ## Running it
 
-You need the SKY130A PDK under `$PDK_ROOT`, ngspice 45, Yosys, Icarus Verilog and the `signoff` command on the path. `signoff` is the project's sign-off tool and is not part of this repository. Its verdict is the last line it prints, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+You need the SKY130A PDK under `$PDK_ROOT`, ngspice 45, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the `signoff` command on the path. `signoff` is the project's sign-off tool and is not part of this repository. Its verdict is the last line it prints, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 Simulate the whole receiver from enable through 25 quench periods at one corner and input power:
 
