@@ -39,7 +39,9 @@ volt of source emf. The input noise n_e is referred to the same emf, so the
 antenna signal e and the noise of the injection stage, tank 1 and its pair
 share one path. Each noise term is white, with each quadrature carrying the
 one-sided .noise density, and the pair's share of the noise power follows its
-gm along the tail's edge.
+gm along the tail's edge. The transient benches instead hold each noise source
+at its density where regeneration starts, so the two differ once a tail is
+fully on.
 
 Stage 2's tail turns on at t_d. An input offset V_os of stage 2's pair puts a
 current gm2(t) V_os into tank 2 on that edge, and only its content at the

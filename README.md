@@ -91,7 +91,7 @@ Other targets:
 |---|---|---|
 | `make model` | the model bench at the three corners, then a table of its figures and parameters (below) | 4 minutes |
 | `make trim` | sets the codes (below) | 25 minutes |
-| `make sensitivity` | the receiver on transistors at tt_1v80_25 with the carrier off and on, for the SNR at one input power (below) | SENSITIVITY_TIME |
+| `make sensitivity` | the receiver on transistors at tt_1v80_25 with the carrier off and on, for the SNR at one input power (below) | 71 minutes for 150 periods |
 | `make datasheet` | writes doc/datasheet.md from the last whole sign-off run (`make test`) | seconds |
 | `make layout` | draws the core, signs it off and renders its picture | 3 minutes |
 | `make flow` | takes pq_sequencer through the stock OpenROAD flow on sky130hd into build/flow | 4 minutes |
@@ -160,7 +160,14 @@ The sensitivity is the lowest input power at which the squared change of det_out
 
 The model explains where the sweep's best code sits. Stage 1 has barely started to grow at the recorded delays, and the 14 to 29.5 dB window of stage-1 gain that the design review derived (R4) lies at no code of the line at any corner, because the slope bar binds first: the model's slope falls below 0.5 mV/dB once t_d comes within 10 to 12 ns of the time at which a -40 dBm carrier takes stage 1 to half its swing (codes 8, 12 and 8). The receiver therefore works as stage 2's own regeneration of the tank-1 envelope, with stage 1 as a slow filter ahead of it. The agree bench compares the model with the transistors at tt (model_agreement), and misses (Open items).
 
-`make sensitivity` checks the model's figure on transistors: the receiver at tt_1v80_25 with both noise sources, once with the carrier off and once on at one power, SENSITIVITY_PERIODS periods each. SENSITIVITY_RESULT
+`make sensitivity` checks the model's figure on transistors: the receiver at tt_1v80_25 with both noise sources, once with the carrier off and once on at one power (by default the level that `make model` leaves in `build/model/sensitivity_tt_1v80_25.txt`), over the same noise realisation. The SNR after the 400 kHz filter comes from the per-period means of det_raw, and the record gives its standard error and the lag-1 and lag-2 autocorrelation of the carrier-off means. Like the model's, it is a .noise estimate.
+
+| Input | Periods | SNR after the filter | Mean change, carrier-off sigma a period | Lags 1 and 2 | Run |
+|---|---|---|---|---|---|
+| -74.8 dBm, the model's sensitivity | 150 | 10.65 dB, within 0.95 dB (one standard error) | 5.17 mV, 4.29 mV | -0.11, 0.22 | `make sensitivity PERIODS=150` on this design, 141 CPU-minutes, 71 minutes |
+| -72 dBm | 100 | 11.73 dB, within 1.02 dB | 5.93 mV, 4.35 mV | -0.14, 0.22 | `make sensitivity PIN=-72` on the same netlist, 105 CPU-minutes |
+
+At the model's level the transistors give 10 dB of SNR within the run's uncertainty, so the model's sensitivity at tt holds on transistors. Lag 2 lies just outside the white-noise bound in both runs; if it is real it lowers the SNR by about 0.4 dB. The runs stay outside CI.
 
 ## Layout
 
