@@ -17,7 +17,7 @@ STEP_S = 0.1e-9
 AFTER_S = 12e-9
 
 # Monte Carlo periods and their fixed seed
-PERIODS = 600
+PERIODS = 500
 SEED = 20261221
 
 POWERS_DBM = np.concatenate((np.arange(-94.0, -58.0, 2.0), [-50.0, -40.0, -30.0, -20.0]))

@@ -280,8 +280,13 @@ def last_phase(time, gate, vdd):
 
 
 def delay_control():
+    """Control of the delay-line run.
+
+    A 0.2 ns step keeps each delay within 0.09 ns of a 0.1 ns run (tt_1v80_25),
+    a sixth of a code step, in half the time.
+    """
     saves = ["v(q1)"] + [f"v(q2_{code})" for code in CODES]
-    return "\n".join(["save " + " ".join(saves), f"tran 0.1n {RAMP_STOP_S * 1e9:g}n",
+    return "\n".join(["save " + " ".join(saves), f"tran 0.2n {RAMP_STOP_S * 1e9:g}n",
                       "wrdata delay.txt " + " ".join(saves)])
 
 

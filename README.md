@@ -146,7 +146,7 @@ The plot shows the model (lines, from the CI run's model bench) against the dete
 
 ## Model
 
-`pirquench/model.py` follows the envelopes of both tanks through one quench period and turns the stage-2 envelope into det_raw, over 600 periods with white noise from a fixed seed. Each stage grows at (gm(t) L - G) / 2C, where the tail current sets gm(t) along its edge and L is the steered pair's describing function, and the stages couple through the transformer at kappa. The model bench takes every parameter from block runs at the corner of the run: .ac and .noise of each tank against its tail current, the injection and the coupling, a transient of both tails and of the 16 delay codes, the detector on a stepped burst, and stage 2's pair offset from the kit's mismatch, which kicks tank 2 at a random carrier phase in every period. [doc/model.rst](doc/model.rst) gives the equations and the block run behind each parameter.
+`pirquench/model.py` follows the envelopes of both tanks through one quench period and turns the stage-2 envelope into det_raw, over 500 periods with white noise from a fixed seed. Each stage grows at (gm(t) L - G) / 2C, where the tail current sets gm(t) along its edge and L is the steered pair's describing function, and the stages couple through the transformer at kappa. The model bench takes every parameter from block runs at the corner of the run: .ac and .noise of each tank against its tail current, the injection and the coupling, a transient of both tails and of the 16 delay codes, the detector on a stepped burst, and stage 2's pair offset from the kit's mismatch, which kicks tank 2 at a random carrier phase in every period. [doc/model.rst](doc/model.rst) gives the equations and the block run behind each parameter.
 
 The sensitivity is the lowest input power at which the squared change of det_out's mean, over the variance of det_out with the carrier off after the 400 kHz filter, reaches 10 dB. It rests on .noise densities, so it is a .noise estimate. `make model` prints, at each corner:
 
