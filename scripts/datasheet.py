@@ -628,7 +628,7 @@ def render(data):
         "",
         "Three static codes set each part. tank1_code[2:0] and tank2_code[2:0] tune the two MIM "
         "banks to 2.44 GHz, and delay_code[3:0] sets t_d, the delay from stage 1's tail to stage 2's. "
-        "`make trim` sets them at each corner on the extracted core in three steps:",
+        "`make trim` sets them at each corner on the extracted core in these steps:",
         "",
         "1. The tank bench runs an .ac analysis of each tank at all eight bank codes, with the other "
         "tank present and its own pair at the critical tail current, and takes the code whose "
@@ -661,7 +661,8 @@ def render(data):
         "",
         "![Delay-code sweep](contrast_sweep.png)",
         "",
-        "The sweep plot was drawn by scripts/trim.py from the sweeps of the last `make trim`.",
+        "The sweep plot was drawn by `scripts/trim.py --plot` from the model bench of the sign-off "
+        "run (lines) and the detect sweep of the last `make trim` that wrote its codes (points).",
         "",
         "## Results",
         "",
