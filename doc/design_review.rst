@@ -67,9 +67,9 @@ says otherwise.
        The slope bar binds first: stage 1 under a -40 dBm carrier reaches half
        its swing 20.9, 23.8 and 20.2 ns after q1 rises, and the model's slope
        falls below 0.5 mV/dB once t_d comes within 10 to 12 ns of that (codes
-       8, 12 and 8). The receiver therefore works as stage 2's own
+       8, 12 and 9). The receiver therefore works as stage 2's own
        regeneration of the tank-1 envelope, with stage 1 as a slow filter,
-       not in R4's window. The model's own best code is 5, 9 and 0; at ff
+       not in R4's window. The model's own best code is 3, 9 and 0; at ff
        code 0 is the short end of the line, so make trim fails there (listed
        under trim).
    * - R5
@@ -81,8 +81,8 @@ says otherwise.
      - tests/test_measure.py (period mean of a pulse train at every start
        phase); agree bench.
      - period mean tested; agree bench built (pirquench/model_run.py, tests in
-       tests/test_model.py). Unmet: 38.7 % at tt, from the rise between -60
-       and -50 dBm (13.8 mV on the model against 9.9 mV); the rise at -50 dBm
+       tests/test_model.py). Unmet: 39.2 % at tt, from the rise between -60
+       and -50 dBm (13.9 mV on the model against 9.9 mV); the rise at -50 dBm
        over the stopped level is within 14.4 % (doc/failures.rst, Model
        agreement); listed.
    * - R6

@@ -392,7 +392,7 @@ the model's carrier at exactly 2.44 GHz:
 
 The bench's carrier sits 10 MHz / 6 above 2.44 GHz so that its phase walks
 against the quench, and the model now runs that carrier too. Version 3 then
-gives 87.5 mV (14.4 %) and 13.8 mV (38.7 %), the figure that the bench
+gives 87.5 mV (14.4 %) and 13.9 mV (39.2 %), the figure that the bench
 prints. A first transistor run read the stopped level from 0.1 to 0.3 us
 after en, while det_raw was still charging the filter through the settle
 switch (3 mV apart between the two periods), so the bench now holds the
@@ -420,11 +420,13 @@ The row stands in signoff/pending with the kept version's figure.
 Model trim at the fast corner
 -----------------------------
 make trim now takes the delay code with the best model sensitivity among the
-codes whose model slope holds 0.5 mV/dB half a step later. Its run on this
-design picked codes 5, 9 and 0 at tt, ss and ff, and failed at ff, because
-code 0 is the short end of the line: the model's sensitivity there is -74.6
-dBm at code 0 against -71.8 dBm at the recorded code 5, and improves towards
-shorter delays over codes 0 to 8. The trim wrote nothing, so the recorded
+codes whose model slope holds 0.5 mV/dB half a step later. Its runs on this
+design picked codes 5, 9 and 0 at tt, ss and ff (600 periods a code) and 3,
+9 and 0 (500 periods, the delay lines at a 0.2 ns step), and failed at ff
+both times, because code 0 is the short end of the line: the model's
+sensitivity there is -74.9 dBm at code 0 against -71.3 dBm at the recorded
+code 5 (CI run, model bench), and improves towards shorter delays over codes
+0 to 8. The trim wrote nothing, so the recorded
 codes are still those of the transistor sweep (5, 11 and 5), and delay_span
 counts its spare codes around those delays. Both are listed.
 
@@ -432,7 +434,7 @@ The transistors do not bear the model's preference out on contrast. detect
 at ff_1v98_105 gives 10.1 and 13.4 mV of -60 dBm contrast at codes 0 and 2
 (slope 1.09 and 0.86 mV/dB), against 18.8 and 21.0 mV at codes 4 and 5 from
 the trim sweep, while the model's contrast stays between 9.0 and 10.6 mV
-over codes 0 to 5 (make model). The model's -60 dBm response is low at every
+over codes 0 to 5 (make model, 600 periods). The model's -60 dBm response is low at every
 corner (50 to 65 % of the transistors' contrast at the recorded codes, and
 73.9 against 92.3 mV over the stopped level on the agree bench), so its
 sensitivity ranking between codes at ff is not trusted until that is found.

@@ -338,18 +338,22 @@ def read_csv(path, columns):
     return table
 
 
-def open_items(text):
-    """Rows of signoff/pending under the project's own keys, which have no colon."""
+def pending_rows(text):
+    """Every row of signoff/pending, key to reason."""
     items = {}
     for line in text.splitlines():
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         key, _, reason = line.strip().partition(" ")
-        if ":" not in key:
-            if not reason.strip():
-                raise DatasheetError(f"signoff/pending: {key} has no reason")
-            items[key] = reason.strip()
+        if not reason.strip():
+            raise DatasheetError(f"signoff/pending: {key} has no reason")
+        items[key] = reason.strip()
     return items
+
+
+def open_items(text):
+    """Rows of signoff/pending under the project's own keys, which have no colon."""
+    return {key: reason for key, reason in pending_rows(text).items() if ":" not in key}
 
 
 def ports_table(readme):
@@ -550,6 +554,7 @@ def gather(root):
         data["trim"][corner] = (model[int(code)], sweep[int(code)])
 
     # Read the design's own open items
+    data["pending_rows"] = pending_rows(read_text(root, "signoff/pending"))
     data["open_items"] = open_items(read_text(root, "signoff/pending"))
 
     # Read the README and check the pictures
@@ -695,8 +700,10 @@ def render(data):
     out += ["", " ".join(notes)]
     pending = {**report["pending"], **data["core_report"]["pending"]}
     if pending:
-        out += ["", "These rows stand in signoff/pending, with the reason the run printed:", ""]
-        out += [f"- {name}: {reason}" for name, reason in pending.items()]
+        written = data["pending_rows"]
+        prefix = report["name"] + ":spec:"
+        out += ["", "These rows stand in signoff/pending, with the reason that it gives:", ""]
+        out += [f"- {name}: {written.get(prefix + name, reason)}" for name, reason in pending.items()]
     if data["open_items"]:
         out += ["", "signoff/pending also lists these open items of the design:", ""]
         out += [f"- {name}: {reason}" for name, reason in data["open_items"].items()]
