@@ -17,7 +17,7 @@ pirquench is a SKY130 hard macro that wakes a sensor-node chip on a 2.44 GHz on-
 
 ## Results
 
-The core (pq_core) is drawn and every row below runs on its extracted netlist, with the other blocks as schematics. The figures come from the last CI run (`bash .ci/run` on a clean clone of main with an empty HOME) of this design at the recorded codes, which ended `SIGNOFF OPEN` with every failing row on the pending list. signoff's table calls them figures on the schematic, because every block but the core is one; each run's netlist carries the core as extracted by the project. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on two seeded noise sources, one at the input and one into tank 2, each sized from a .noise run at the bias where its stage starts to regenerate. Every contrast and slope is therefore a .noise estimate for one noise realisation.
+The core (pq_core) is drawn and every row below runs on its extracted netlist, with the other blocks as schematics. The figures come from the last CI run (`bash .ci/run` on a clean clone of main at 7b7427c with an empty HOME) of this design at the recorded codes, which ended `SIGNOFF OPEN` with every failing row on the pending list; doc/datasheet.md is generated from the same run. signoff's table calls them figures on the schematic, because every block but the core is one; each run's netlist carries the core as extracted by the project. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on two seeded noise sources, one at the input and one into tank 2, each sized from a .noise run at the bias where its stage starts to regenerate. Every contrast and slope is therefore a .noise estimate for one noise realisation.
 
 | Row | Specification's limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
@@ -188,7 +188,7 @@ The extracted wiring and MIM fringe add capacitance to each tank node (about 75 
 
 ## Simulation cost
 
-Every ngspice run uses one thread. The last clean-clone CI run of this design (`bash .ci/run` on main with an empty HOME) took 31.5 minutes on this 8-core machine, both configurations and the four faults included, and an earlier one of the same benches 30.1 minutes. Both are over the 30-minute aim. The same transistor runs cost 30 to 90 % more here than in the clean-clone runs recorded before the model was built (rx 10.1 and detect 7.2 CPU-minutes at most then), and they differed by up to 30 % between the two runs here. The figures below are ngspice's analysis time in the last run, and the model and agree benches' own CPU time.
+Every ngspice run uses one thread. The last clean-clone CI run of this design (`bash .ci/run` on main at 7b7427c with an empty HOME) took 31.5 minutes on this 8-core machine, both configurations and the four faults included, and an earlier one of the same benches 30.1 minutes. Both are over the 30-minute aim. The same transistor runs cost 30 to 90 % more here than in the clean-clone runs recorded before the model was built (rx 10.1 and detect 7.2 CPU-minutes at most then), and they differed by up to 30 % between the two runs here. The figures below are ngspice's analysis time in the last run, and the model and agree benches' own CPU time.
 
 | Bench | What runs | Simulated | CPU minutes |
 |---|---|---|---|
