@@ -17,7 +17,7 @@ pirquench is a SKY130 hard macro that wakes a sensor-node chip on a 2.44 GHz on-
 
 ## Results
 
-The core (pq_core) is drawn and every row below runs on its extracted netlist, with the other blocks as schematics. The figures come from the last CI run (`bash .ci/run` on a clean clone of main at 7b7427c with an empty HOME) of this design at the recorded codes, which ended `SIGNOFF OPEN` with every failing row on the pending list; doc/datasheet.md is generated from the same run. signoff's table calls them figures on the schematic, because every block but the core is one; each run's netlist carries the core as extracted by the project. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on two seeded noise sources, one at the input and one into tank 2, each sized from a .noise run at the bias where its stage starts to regenerate. Every contrast and slope is therefore a .noise estimate for one noise realisation.
+The core (pq_core) is drawn and every row below runs on its extracted netlist, with the other blocks as schematics. The figures come from the last CI run (`bash .ci/run` on a clean clone of main at 7b7427c with an empty HOME) of this design at the recorded codes, which ended `SIGNOFF OPEN` with every failing row on the pending list; doc/datasheet.md is generated from the same run. A clean-clone run of ad494ed, whose changes touch only documents and the datasheet generator, wrote the identical values.csv. signoff's table calls them figures on the schematic, because every block but the core is one; each run's netlist carries the core as extracted by the project. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on two seeded noise sources, one at the input and one into tank 2, each sized from a .noise run at the bias where its stage starts to regenerate. Every contrast and slope is therefore a .noise estimate for one noise realisation.
 
 | Row | Specification's limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
@@ -188,7 +188,7 @@ The extracted wiring and MIM fringe add capacitance to each tank node (about 75 
 
 ## Simulation cost
 
-Every ngspice run uses one thread. The last clean-clone CI run of this design (`bash .ci/run` on main at 7b7427c with an empty HOME) took 31.5 minutes on this 8-core machine, both configurations and the four faults included, and an earlier one of the same benches 30.1 minutes. Both are over the 30-minute aim. The same transistor runs cost 30 to 90 % more here than in the clean-clone runs recorded before the model was built (rx 10.1 and detect 7.2 CPU-minutes at most then), and they differed by up to 30 % between the two runs here. The figures below are ngspice's analysis time in the last run, and the model and agree benches' own CPU time.
+Every ngspice run uses one thread. The last clean-clone CI run of this design (`bash .ci/run` on main at 7b7427c with an empty HOME) took 31.5 minutes on this 8-core machine, both configurations and the four faults included. Runs of the same benches took 30.1 minutes before it and 28.7 minutes after it (ad494ed), around the 30-minute aim. The same transistor runs cost 30 to 90 % more here than in the clean-clone runs recorded before the model was built (rx 10.1 and detect 7.2 CPU-minutes at most then), and they differed by up to 30 % between the two runs here. The figures below are ngspice's analysis time in the last run, and the model and agree benches' own CPU time.
 
 | Bench | What runs | Simulated | CPU minutes |
 |---|---|---|---|
@@ -205,7 +205,7 @@ Every ngspice run uses one thread. The last clean-clone CI run of this design (`
 | sensitivity | receiver with both noise sources, carrier off and on, 150 periods each, outside CI | 15.6 us | 141 for the pair |
 | growth, coupled, tank, core, bank, noise, detector, inject, inject_noise | block benches, outside CI | | 1 to 3 each |
 
-The runs of a CI run add up to about 195 CPU-minutes on this machine, over the project's bar of 150, which would keep a 2-core machine inside CI's 120-minute limit. This stands in `signoff/pending` (ci_cost). `make trim` takes about 25 minutes on 8 cores when its transistor check runs, `make model` 4 minutes and `make crossings` about 11 minutes.
+The runs of a CI run add up to 180 to 195 CPU-minutes on this machine, over the project's bar of 150, which would keep a 2-core machine inside CI's 120-minute limit. This stands in `signoff/pending` (ci_cost). `make trim` takes about 25 minutes on 8 cores when its transistor check runs, `make model` 4 minutes and `make crossings` about 11 minutes.
 
 ## Open items
 
