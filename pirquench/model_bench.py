@@ -253,7 +253,6 @@ def read_ramp(folder, vdd):
     # swing and tail at the end of the on-phase
     ends = fall - np.array([2e-9, 1.5e-9, 1e-9])
     return {
-        "rise": rise,
         "on_time": fall - rise,
         "grid": grid,
         "tail1": np.where(grid < 0, 0.0, np.maximum(tail1, 0.0)),
