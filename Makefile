@@ -4,6 +4,7 @@ CONFIG  := signoff/pirquench.toml
 CONFIGS := signoff/pirquench.toml signoff/core.toml
 CORE_GDS := build/layout/pq_core.gds
 CORE_NET := build/extracted/pq_core_merged.spice
+NOISE_WAVE := build/noise/wave_short.spi
 CORNERS := tt_1v80_25 ss_1v62_m40 ff_1v98_105
 CORNER  ?= tt_1v80_25
 comma   := ,
@@ -31,7 +32,12 @@ build/.requirements: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-build: build/.requirements synth cosim $(CORE_GDS) $(CORE_NET)
+build: build/.requirements synth cosim $(CORE_GDS) $(CORE_NET) $(NOISE_WAVE)
+
+# Write the noise waveform of the detect benches, 2 us from a fixed seed
+$(NOISE_WAVE): pirquench/noise_wave.py build/.requirements
+	@echo "build: noise waveform $@"
+	@$(PYTHON) -m pirquench.noise_wave $@ --stop 2.0e-6
 
 # Draw the core
 $(CORE_GDS): layout/pq_core.tcl

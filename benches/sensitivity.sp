@@ -7,6 +7,7 @@
 .param emf={carrier_on*2*sqrt(100*pwr(10, (power_dbm-30)/10))}
 brf carrier 0 v={emf*sin(2*3.14159265358979*2.44e9*time)}
 
+.include $ROOT/build/noise/wave_long.spi
 .include $ROOT/benches/noise_sources.spi
 
 * measured periods after bias settling and three periods of run-in
@@ -24,7 +25,13 @@ run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata sensitivity.txt v(xdut.xanalog.det_raw) v(xdut.q1)
-echo "sensitivity: waveforms written"
+* refuse a run that outlasts its noise waveform
+let run_end = time[length(time) - 1]
+if run_end > noise_stop
+  echo "sensitivity: error: the run ends at $&run_end s, after the noise waveform at $&noise_stop s"
+else
+  wrdata sensitivity.txt v(xdut.xanalog.det_raw) v(xdut.q1)
+  echo "sensitivity: waveforms written"
+end
 .endc
 .end

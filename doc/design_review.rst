@@ -243,7 +243,7 @@ isolate a cause. No specification limit was eased.
      - detect carries no noise of stage 2 while stage 1 gives about 4.5 dB
        at t_d, so the contrast reads optimistic.
      - high for sensitivity
-     - A second seeded source into tank 2 (a trrandom voltage driving a G
+     - A second seeded source into tank 2 (a voltage waveform driving a G
        element), and the input source, both sized at the critical tail
        current from .noise runs (noise bench); retrimmed; stage 1's gain at
        t_d printed.

@@ -439,3 +439,34 @@ corner (50 to 65 % of the transistors' contrast at the recorded codes, and
 73.9 against 92.3 mV over the stopped level on the agree bench), so its
 sensitivity ranking between codes at ff is not trusted until that is found.
 The SNR on transistors at ff has not been run.
+
+Noise breakpoints in the receiver transients
+--------------------------------------------
+The detect benches took a third more time points than their 20 ps step
+needs (133 165 against 99 000 over 1.98 us), because ngspice sets a
+breakpoint at every 0.1937 ns step of a trrandom source and restarts its
+step control there at a tenth of the step. Both noise sources are now B
+sources of pwl(time, ...) over unit Gaussian samples every 0.1 ns from a
+fixed seed (pirquench/noise_wave.py, written to build/noise), linearly
+interpolated and sized for the interpolation's sinc squared at 2.44 GHz.
+They set no breakpoints, and a detect run takes 99 251 points and 490 to
+540 s of ngspice time in place of 770 to 800 s.
+
+A first version split the samples into sources that were meant to hold zero
+outside their own span, but ngspice's pwl() carries its end segments on,
+and the noise grew to 0.57 V rms. Each source now ends in two zero points on
+either side, and tests/test_noise_wave.py models the extrapolation.
+
+The new realisation moves the -60 dBm level by 1.5 to 5.7 mV against the
+old one, and the log slope, which rests on that level, reads 0.58, 0.45 and
+0.49 mV/dB at tt, ss and ff, against 0.79, 0.52 and 0.52 with the trrandom
+sources (detect bench, one run a corner, extracted core). The ss and ff
+rows are missed and stand in signoff/pending. The -40 dBm level, which the
+noise barely moves, is within 1.4 mV of the old runs. The contrast reads
+21.6, 30.7 and 18.5 mV, and the mismatch samples 14.7 to 20.4 mV at tt and
+30.0 to 36.9 mV at ss.
+
+A 0.1 ns step in the delay bench was tried for the same reason and not
+kept. It halves the bench's cost, but against a 0.01 ns run it moves the
+delays by up to 31 ps and lowers the supply pull by up to 41 ps (0.13 half
+steps), where 0.05 ns stays within 14 and 9 ps.

@@ -6,12 +6,14 @@ import re
 import sys
 from pathlib import Path
 
+from pirquench.noise_wave import STEP_S as STEP_S_WAVE
+
 CARRIER_HZ = 2.44e9
 STEP_S = 0.2e-9
 FIGURE = "vn_in_nv"
 
-# Step of the detect bench's sources, kept off the clock's 0.1 ns grid
-BENCH_STEP_S = 0.1937e-9
+# Sample step of the receiver benches' noise waveforms
+BENCH_STEP_S = STEP_S_WAVE
 
 # Transconductance of the G element that turns the tank-2 source into a current
 TANK2_SIEMENS = 1e-3
@@ -35,6 +37,18 @@ def trrandom_sigma(density_v, step_s=STEP_S, freq_hz=CARRIER_HZ):
 
     # Undo the sinc loss at the carrier, because held steps have a one-sided density of 2 sigma^2 T sinc^2.
     return density_v / (math.sqrt(2 * step_s) * hold_gain(step_s, freq_hz))
+
+
+def interpolated_sigma(density_v, step_s=BENCH_STEP_S, freq_hz=CARRIER_HZ):
+    """Sigma in volts of linearly interpolated Gaussian samples whose one-sided density at freq_hz is density_v."""
+    for name, value in (("density", density_v), ("step", step_s), ("frequency", freq_hz)):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be a positive number, got {value!r}")
+    if freq_hz * step_s >= 0.5:
+        raise ValueError(f"a step of {step_s:g} s is too long for {freq_hz:g} Hz")
+
+    # Undo the triangle's sinc^2 at the carrier, because its density is 2 sigma^2 T sinc^4
+    return density_v / (math.sqrt(2 * step_s) * hold_gain(step_s, freq_hz) ** 2)
 
 
 def trrandom_spec(sigma_v, step_s=STEP_S):
@@ -70,8 +84,8 @@ def start_sources(text):
     return {
         "input_density": input_density,
         "tank2_density": tank2_density,
-        "input_sigma": trrandom_sigma(input_density, BENCH_STEP_S),
-        "tank2_sigma": trrandom_sigma(tank2_density, BENCH_STEP_S) / TANK2_SIEMENS,
+        "input_sigma": interpolated_sigma(input_density),
+        "tank2_sigma": interpolated_sigma(tank2_density) / TANK2_SIEMENS,
     }
 
 

@@ -17,14 +17,15 @@ CORNER = "tt_1v80_25"
 VDD = 1.8
 OUT = Path("build/sensitivity")
 RECORD = OUT / "result.txt"
+NOISE = Path("build/noise/wave_long.spi")
 
 LARGEST_DBM = -10.0
 SMALLEST_PERIODS = 4
 DEFAULT_PERIODS = 100
 
 # Cost of a receiver transient with both noise sources on the merged core,
-# from a pair of 10.58 us runs that took 52.1 and 52.4 CPU-minutes
-CPU_MINUTES_PER_US = 5.0
+# from a pair of 0.98 us runs that took 3.1 and 3.3 CPU-minutes
+CPU_MINUTES_PER_US = 3.4
 
 # Simulated time besides the measured periods, run-in and the stop margin
 RUN_IN_US = 0.58
@@ -97,6 +98,17 @@ def waveform(folder, carrier):
         raise ValueError(f"{run_folder(folder, carrier)}: expected one sensitivity.txt, "
                          f"found {len(found)}")
     return found[0]
+
+
+def write_noise(periods):
+    """Noise waveform that covers the run-in, the measured periods and the stop margin."""
+    sys.path.insert(0, str(ROOT))
+    from pirquench import noise_wave
+
+    stop_us = RUN_IN_US + 0.1 * periods + 0.02
+    NOISE.parent.mkdir(parents=True, exist_ok=True)
+    NOISE.write_text(noise_wave.deck_text(stop_us * 1e-6))
+    print(f"sensitivity: wrote {NOISE}, {stop_us:.2f} us of noise", flush=True)
 
 
 def simulate(folder, pin, periods):
@@ -209,6 +221,7 @@ def main(argv):
               f"{estimate:.0f} minutes on an idle machine", flush=True)
 
         start = time.monotonic()
+        write_noise(periods)
         try:
             simulate(folder, pin, periods)
         except RuntimeError as error:

@@ -129,9 +129,9 @@ def test_start_sources_from_a_noise_log():
     assert sizes["tank2_density"] == pytest.approx(
         math.sqrt(4.449**2 + (9.7367**2 - 4.449**2) / 2.7026) * 1e-12, rel=1e-3)
     assert sizes["input_sigma"] == pytest.approx(
-        noise_source.trrandom_sigma(sizes["input_density"], 0.1937e-9))
+        noise_source.interpolated_sigma(sizes["input_density"], 0.1e-9))
     assert sizes["tank2_sigma"] == pytest.approx(
-        noise_source.trrandom_sigma(sizes["tank2_density"], 0.1937e-9) * 1e3)
+        noise_source.interpolated_sigma(sizes["tank2_density"], 0.1e-9) * 1e3)
 
 
 @pytest.mark.parametrize("name", ["noise_start_missing.log", "noise_start_garbled.log"])
