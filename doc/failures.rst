@@ -440,6 +440,19 @@ corner (50 to 65 % of the transistors' contrast at the recorded codes, and
 sensitivity ranking between codes at ff is not trusted until that is found.
 The SNR on transistors at ff has not been run.
 
+The model was then run at delays between the codes, from the block runs of
+the CI run at ff_1v98_105 (500 periods). It gives -74.3, -75.2, -74.9,
+-75.5, -75.2, -74.9 and -74.2 dBm at 3.5, 4.0, 4.25, 4.5, 4.75, 4.97 (code 0)
+and 5.44 ns (code 1): a plateau within about 1 dB from 3.5 to 5 ns with its
+best near 4.5 ns, one step below code 0. Two spare codes below it would
+need the line to start near 3.5 ns at ff, 1.5 ns shorter than now, and most
+of the fixed 4.9 ns is the supply-compensation stage (2.15 ns at tt) that
+holds delay_supply_pull. At tt the model is flat within 0.2 dB from 6.5 to
+7.7 ns (codes 3 to 5). A shorter line was not tried, because the
+transistors give 10.1 mV of contrast at 4.97 ns at ff, so the model's choice
+would sit where the function row has no margin. Which of the two is right
+waits on the model's -60 dBm response (Model agreement).
+
 Noise breakpoints in the receiver transients
 --------------------------------------------
 The detect benches took a third more time points than their 20 ps step

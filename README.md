@@ -17,14 +17,14 @@ pirquench is a SKY130 hard macro that wakes a sensor-node chip on a 2.44 GHz on-
 
 ## Results
 
-The core (pq_core) is drawn and every row below runs on its extracted netlist, with the other blocks as schematics. The figures come from the last CI run (`bash .ci/run` on a clean clone of main at 7b7427c with an empty HOME) of this design at the recorded codes, which ended `SIGNOFF OPEN` with every failing row on the pending list; doc/datasheet.md is generated from the same run. A clean-clone run of ad494ed, whose changes touch only documents and the datasheet generator, wrote the identical values.csv. signoff's table calls them figures on the schematic, because every block but the core is one; each run's netlist carries the core as extracted by the project. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on two seeded noise sources, one at the input and one into tank 2, each sized from a .noise run at the bias where its stage starts to regenerate. Every contrast and slope is therefore a .noise estimate for one noise realisation.
+The core (pq_core) is drawn and every row below runs on its extracted netlist, with the other blocks as schematics. The figures come from the last CI run (`bash .ci/run` on a clean clone of main at 2b5a102 with an empty HOME) of this design at the recorded codes, which ended `SIGNOFF OPEN` with every failing row on the pending list; doc/datasheet.md is generated from the same run. signoff's table calls them figures on the schematic, because every block but the core is one; each run's netlist carries the core as extracted by the project. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on two seeded noise sources, one at the input and one into tank 2, each sized from a .noise run at the bias where its stage starts to regenerate. They are waveforms of Gaussian samples from a fixed seed (`pirquench/noise_wave.py`), which set no breakpoints. Every contrast and slope is therefore a .noise estimate for one noise realisation, and the log slope at ss and ff moves across its limit between realisations (Open items).
 
 | Row | Specification's limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
-| function_typical, -60 dBm contrast | at least 10 mV | 19.8 mV | CI, pirquench.toml, detect, tt_1v80_25; extracted core |
-| function, -60 dBm contrast | at least 10 mV | 32.5 mV, 21.0 mV | CI, pirquench.toml, detect, ss_1v62_m40 and ff_1v98_105; extracted core |
-| log_slope | at least 0.5 mV/dB | 0.79, 0.52, 0.52 mV/dB | CI, pirquench.toml, detect, tt, ss, ff; extracted core |
-| stage_swing, weaker stage | at least 400 mV | 731 mV | CI, pirquench.toml, detect, ss_1v62_m40; extracted core |
+| function_typical, -60 dBm contrast | at least 10 mV | 21.6 mV | CI, pirquench.toml, detect, tt_1v80_25; extracted core |
+| function, -60 dBm contrast | at least 10 mV | 30.7 mV, 18.5 mV | CI, pirquench.toml, detect, ss_1v62_m40 and ff_1v98_105; extracted core |
+| log_slope | at least 0.5 mV/dB | 0.58, 0.45, 0.49 mV/dB, unmet at ss and ff (signoff/pending) | CI, pirquench.toml, detect, tt, ss, ff; extracted core |
+| stage_swing, weaker stage | at least 400 mV | 711 mV | CI, pirquench.toml, detect, ss_1v62_m40; extracted core |
 | rx_power | at most 6 mW | 3.52 mW | CI, pirquench.toml, rx, tt_1v80_25; extracted core |
 | wakeup_time | at most 2 us | 1.56, 1.84, 1.34 us | CI, pirquench.toml, rx, tt, ss, ff; extracted core |
 | powerdown_current, vdd and ibias | at most 2 uA | 0.051 uA | CI, pirquench.toml, powerdown, ff_1v98_105; extracted core |
@@ -40,7 +40,7 @@ The project adds rows of its own. They are not the specification's, and they hol
 
 | Row | Limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
-| function_mismatch, every sample | at least 10 mV | 15.1, 12.4 and 12.7 mV; 30.0, 32.4 and 36.5 mV | CI, pirquench.toml, detect_short, 3 samples at tt and at ss; extracted core |
+| function_mismatch, every sample | at least 10 mV | 20.4, 14.7 and 14.7 mV; 35.0, 30.0 and 36.9 mV | CI, pirquench.toml, detect_short, 3 samples at tt and at ss; extracted core |
 | delay_supply_pull | at most 1 half step | at most 0.50, 0.66, 0.69 over 20 samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
 | stage2_margin | at least 1.5 | 2.15, 2.28, 1.87 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
 | stage1_margin | at least 1.5 | 1.95, 2.07, 1.70 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
@@ -91,7 +91,7 @@ Other targets:
 |---|---|---|
 | `make model` | the model bench at the three corners, then a table of its figures and parameters (below) | 4 minutes |
 | `make trim` | sets the codes (below) | 25 minutes |
-| `make sensitivity` | the receiver on transistors at tt_1v80_25 with the carrier off and on, for the SNR at one input power (below) | 71 minutes for 150 periods |
+| `make sensitivity` | the receiver on transistors at tt_1v80_25 with the carrier off and on, for the SNR at one input power (below) | 71 minutes for 150 periods with the earlier trrandom sources |
 | `make datasheet` | writes doc/datasheet.md from the last whole sign-off run (`make test`) | seconds |
 | `make layout` | draws the core, signs it off and renders its picture | 3 minutes |
 | `make flow` | takes pq_sequencer through the stock OpenROAD flow on sky130hd into build/flow | 4 minutes |
@@ -138,7 +138,7 @@ The last `make trim` on this design took codes 3 and 9 at tt and ss on the model
 | ss_1v62_m40 | 1 | 1 | 11 | 13.30 | 32.5 | 0.52 | -74.2 |
 | ff_1v98_105 | 6 | 6 | 5 | 7.63 | 21.0 | 0.53 | -71.3 |
 
-Contrast and slope come from the earlier trim's detect sweep, the model sensitivity from the CI run. The line steps 0.60, 0.73 and 0.48 ns at tt, ss and ff.
+Contrast and slope come from the earlier trim's detect sweep, with the earlier trrandom noise sources, and the model sensitivity from the CI run. The CI run's detect bench, with the present sources, reads 21.6, 30.7 and 18.5 mV and 0.58, 0.45 and 0.49 mV/dB at these codes. The line steps 0.60, 0.73 and 0.48 ns at tt, ss and ff.
 
 The plot shows the model (lines, from the CI run's model bench) against the detect sweep of the earlier trim (points), by delay code; `scripts/trim.py --plot FOLDER` redraws it from the model runs of a sign-off run in FOLDER. Both show the two-stage technique. The contrast rises with the delay while stage 2 samples a stage 1 that has not yet lifted the carrier above the noise, and the log slope falls once stage 2 starts so late that a -40 dBm carrier, lifted by stage 1, saturates it at once. The model's contrast is 50 to 65 % of the transistors' at the recorded codes, and its slope falls below the bar up to two codes later than theirs at tt and ff, so the model's choice needs the transistor check. The contrast also depends strongly on how closely tank 1 sits on the carrier: stage 1 grows slowly near critical, so its regenerative bandwidth is only tens of MHz, and a tank 2 % off the carrier lost most of its contrast in the design work (doc/failures.rst).
 
@@ -167,7 +167,7 @@ The model explains where the sweep's best code sits. Stage 1 has barely started 
 | -74.8 dBm, the model's sensitivity at 600 periods | 150 | 10.65 dB, within 0.95 dB (one standard error) | 5.17 mV, 4.29 mV | -0.11, 0.22 | `make sensitivity PERIODS=150` on this design, 141 CPU-minutes, 71 minutes |
 | -72 dBm | 100 | 11.73 dB, within 1.02 dB | 5.93 mV, 4.35 mV | -0.14, 0.22 | `make sensitivity PIN=-72` on the same netlist, 105 CPU-minutes |
 
-The model then ran 600 periods, and gave -74.8 dBm at tt; with 500 periods it gives -74.5 dBm. At that level the transistors give 10 dB of SNR within the run's uncertainty, so the model's sensitivity at tt holds on transistors within about 1 dB. Lag 2 lies just outside the white-noise bound in both runs; if it is real it lowers the SNR by about 0.4 dB. The runs stay outside CI.
+Both runs used the earlier trrandom noise sources, another realisation of the same densities, and have not been repeated with the present ones. The model then ran 600 periods, and gave -74.8 dBm at tt; with 500 periods it gives -74.5 dBm. At that level the transistors give 10 dB of SNR within the run's uncertainty, so the model's sensitivity at tt holds on transistors within about 1 dB. Lag 2 lies just outside the white-noise bound in both runs; if it is real it lowers the SNR by about 0.4 dB. The runs stay outside CI.
 
 ## Layout
 
@@ -178,7 +178,7 @@ The extracted wiring and MIM fringe add capacitance to each tank node (about 75 
 | Figure | Schematic | Extracted core |
 |---|---|---|
 | rx_power at tt | 3.03 mW (first cut) | 3.52 mW |
-| log_slope at tt, ss, ff | 0.64, 0.55, 0.68 mV/dB (first cut, input noise only) | 0.79, 0.52, 0.52 mV/dB (CI run) |
+| log_slope at tt, ss, ff | 0.64, 0.55, 0.68 mV/dB (first cut, input noise only) | 0.58, 0.45, 0.49 mV/dB (CI run) |
 
 ![pq_core layout](doc/pq_core_layout.png)
 
@@ -188,25 +188,25 @@ The extracted wiring and MIM fringe add capacitance to each tank node (about 75 
 
 ## Simulation cost
 
-Every ngspice run uses one thread. The last clean-clone CI run of this design (`bash .ci/run` on main at 7b7427c with an empty HOME) took 31.5 minutes on this 8-core machine, both configurations and the four faults included. Runs of the same benches took 30.1 minutes before it and 28.7 minutes after it (ad494ed), around the 30-minute aim. The same transistor runs cost 30 to 90 % more here than in the clean-clone runs recorded before the model was built (rx 10.1 and detect 7.2 CPU-minutes at most then), and they differed by up to 30 % between the two runs here. The figures below are ngspice's analysis time in the last run, and the model and agree benches' own CPU time.
+Every ngspice run uses one thread. The last clean-clone CI run of this design (`bash .ci/run` on main at 2b5a102 with an empty HOME) took 25.2 minutes on this 8-core machine, both configurations and the four faults included, and its runs add up to about 148 CPU-minutes, under the project's bar of 150 that keeps a 2-core machine inside CI's 120-minute limit. The three runs before the noise sources set no breakpoints took 28.7 to 31.5 minutes and 180 to 195 CPU-minutes. CPU time here depends on what runs beside it: the rx bench, whose deck did not change, cost 34.2 CPU-minutes in the last run against 45.8 in the run before, and a four-period rx run at tt took 66 s of ngspice time alone and 95 s beside three others. The figures below are ngspice's analysis time in the last run, and the model and agree benches' own CPU time.
 
 | Bench | What runs | Simulated | CPU minutes |
 |---|---|---|---|
-| rx | whole receiver, 32 quench periods | 3.3 us | 15.6 at most, 45.8 for three corners |
-| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | 13.4 at most, 39.5 for three corners |
-| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss | 1.48 us | 7.9 at most, 44.3 for six samples |
-| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs a sample | 1.1 at most, 33.4 for 60 samples |
-| agree | receiver without noise sources, quench stopped, -60 and -50 dBm, then the model | 2.17 us | 9.8 |
-| model | block runs (.ac, .noise, two transients, detector, mismatch) and the model over 16 codes | | 2.1 at most, 5.8 for three corners |
-| powerdown | two macros, cold and after four quench periods | 10.7 us | 5.0 |
+| rx | whole receiver, 32 quench periods | 3.3 us | 11.6 at most, 34.2 for three corners |
+| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | 7.5 at most, 22.0 for three corners |
+| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss | 1.48 us | 5.9 at most, 31.9 for six samples |
+| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs a sample | 0.9 at most, 32.2 for 60 samples |
+| agree | receiver without noise sources, quench stopped, -60 and -50 dBm, then the model | 2.17 us | 8.3 |
+| model | block runs (.ac, .noise, two transients, detector, mismatch) and the model over 16 codes | | 2.2 at most, 6.5 for three corners |
+| powerdown | two macros, cold and after four quench periods | 10.7 us | 4.2 |
 | flow | stock OpenROAD flow on sky130hd, then timing at slow and fast | | about 3.5 |
 | startup, sequencer | balanced pairs; Icarus testbench | | under 0.5 |
-| faults | coupling_decade (the model bench at three corners), bias_copy_on_wrong_enable (startup), run_on_rising_edge (sequencer), tank_strap_short (the core) | | about 7 |
-| sensitivity | receiver with both noise sources, carrier off and on, 150 periods each, outside CI | 15.6 us | 141 for the pair |
+| faults | coupling_decade (the model bench at three corners, 4.8), bias_copy_on_wrong_enable (startup), run_on_rising_edge (sequencer), tank_strap_short (the core) | | about 5 |
+| sensitivity | receiver with both noise sources, carrier off and on, 150 periods each, outside CI | 15.6 us | 141 for the pair with the earlier trrandom sources |
 | growth, coupled, tank, core, bank, noise, detector, inject, inject_noise | block benches, outside CI | | 1 to 3 each |
 
-The runs of a CI run add up to 180 to 195 CPU-minutes on this machine, over the project's bar of 150, which would keep a 2-core machine inside CI's 120-minute limit. This stands in `signoff/pending` (ci_cost). `make trim` takes about 25 minutes on 8 cores when its transistor check runs, `make model` 4 minutes and `make crossings` about 11 minutes.
+The noise sources cut the detect benches' time points by a quarter (doc/failures.rst, Noise breakpoints in the receiver transients). A 0.1 ns step in the delay bench would halve its cost but moves the supply pull by up to 0.13 half steps, so it was not kept. Other solver settings were tried on a four-period rx run and not kept: the sparse solver and KLU take the same time, device bypass saves about 3 %, and a looser vntol and abstol save a tenth of the Newton iterations at the cost of accuracy. `make trim` takes about 25 minutes on 8 cores when its transistor check runs, `make model` 4 minutes and `make crossings` about 11 minutes.
 
 ## Open items
 
-Everything that is not met stands in `signoff/pending`, which CI prints. model_agreement misses at 39.2 % (the model's rise from -60 to -50 dBm, 13.9 mV against 9.9 mV; doc/failures.rst, Model agreement, five recorded versions). `make trim` on the model stops at ff, where the model's best delay is code 0, the short end of the line, so the recorded delay codes are still the earlier transistor trim's. The stretch sensitivity of -80 dBm is missed at tt (-74.5 dBm) and gates nothing. At the crossings the log slope at tt with 1.98 V and the input stage's stress at -10 dBm with 1.98 V (0.02 mV over) miss (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns, and g2 - g1 is 0.19 per ns at ff against 0.2; each of these has three or more recorded attempts in `doc/failures.rst`. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
+Everything that is not met stands in `signoff/pending`, which CI prints. log_slope misses at ss and ff (0.45 and 0.49 mV/dB): it rests on the -60 dBm level alone, which moves by several mV between noise realisations, and the trim spends the slope's margin on contrast (doc/failures.rst, Noise breakpoints in the receiver transients). model_agreement misses at 39.2 % (the model's rise from -60 to -50 dBm, 13.9 mV against 9.9 mV; doc/failures.rst, Model agreement, five recorded versions). `make trim` on the model stops at ff, where the model's best delay is code 0, the short end of the line, so the recorded delay codes are still the earlier transistor trim's. The stretch sensitivity of -80 dBm is missed at tt (-74.5 dBm) and gates nothing. At the crossings the log slope at tt with 1.98 V and the input stage's stress at -10 dBm with 1.98 V (0.02 mV over) miss (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns, and g2 - g1 is 0.19 per ns at ff against 0.2; each of these has three or more recorded attempts in `doc/failures.rst`. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.

@@ -65,14 +65,14 @@ Every row below comes from the sign-off run named at the end, at the recorded co
 | rx_power: average supply power while receiving, extracted core | at most 6 | 3.52 | +2.48 (tt) | mW | transistors, extracted core | met |
 | powerdown_current: power-down supply current, sequencer included | at most 2 | 0.0515 | +1.95 (ff) | uA | transistors, extracted core | met |
 | wakeup_time: enable to filtered detector output settled within 5 % at -50 dBm | at most 2 | tt 1.56, ss 1.84, ff 1.34 | +0.163 (ss) | us | transistors, extracted core | met |
-| log_slope: detector log slope, -60 to -40 dBm step, extracted core | at least 0.5 | tt 0.795, ss 0.523, ff 0.525 | +0.0226 (ss) | mV/dB | transistors, extracted core | met |
-| stage_swing: each stage reaches 400 mV differential peak within one on-phase at -60 dBm | at least 400 | 731 | +331 (ss) | mV | transistors, extracted core | met |
+| log_slope: detector log slope, -60 to -40 dBm step, extracted core | at least 0.5 | tt 0.581, ss 0.448, ff 0.49 | -0.0516 (ss) | mV/dB | transistors, extracted core | unmet, pending |
+| stage_swing: each stage reaches 400 mV differential peak within one on-phase at -60 dBm | at least 400 | 711 | +311 (ss) | mV | transistors, extracted core | met |
 | delay_span: delay codes to spare on each side of the model's best stage-2 delay | at least 2 | tt 5 (worst of 20), ss 4 (worst of 20), ff 5 (worst of 20) | +2 (ss, sample 1) | codes | transistors, schematic (pq_delay and kit gates) | met |
 | sensitivity: sensitivity for 10 dB SNR, model, .noise estimate | at most -68 | tt -74.5, ss -74.2, ff -71.3, .noise estimate | +3.25 (ff) | dBm | model | met |
 | sensitivity_stretch: stretch sensitivity for 10 dB SNR, model, .noise estimate | at most -80 | -74.5, .noise estimate | -5.47 (tt) | dBm | model | unmet (stretch, gates nothing) |
 | model_agreement: model against transistors, detector output at -50 dBm | at most 15 | 39.2 | -24.2 (tt) | % | model against transistors (extracted core) | unmet, pending |
-| function_typical: whole receiver tells a -60 dBm carrier from none, typical corner | at least 10 | 19.8 | +9.81 (tt) | mV | transistors, extracted core | met |
-| function: whole receiver tells a -60 dBm carrier from none | at least 10 | tt 19.8, ss 32.5, ff 21 | +9.81 (tt) | mV | transistors, extracted core | met |
+| function_typical: whole receiver tells a -60 dBm carrier from none, typical corner | at least 10 | 21.6 | +11.6 (tt) | mV | transistors, extracted core | met |
+| function: whole receiver tells a -60 dBm carrier from none | at least 10 | tt 21.6, ss 30.7, ff 18.5 | +8.54 (ff) | mV | transistors, extracted core | met |
 | sequencer_bench: sequencer self-checking bench, failed checks | at most 0 | 0 | 0 | checks | RTL in Icarus | met |
 | sequencer_reset: sequencer outputs unknown after reset | at most 0 | 0 | 0 | outputs | RTL in Icarus | met |
 | sequencer_setup_slack: sequencer setup slack, worst of slow and fast with 5 % derate | at least 0 | 8.56 | +8.56 | ns | routed sequencer (stock OpenROAD flow) | met |
@@ -85,7 +85,7 @@ The project adds rows of its own, beyond the specification's.
 |---|---|---|---|---|---|---|
 | stage1_margin: stage 1's negative conductance over the loaded tank's, tail fully on | at least 1.5 | tt 1.95, ss 2.07, ff 1.7 | +0.198 (ff) |  | transistors, extracted core | met |
 | stage2_margin: stage 2's negative conductance over the loaded tank's, tail fully on | at least 1.5 | tt 2.15, ss 2.28, ff 1.87 | +0.366 (ff) |  | transistors, extracted core | met |
-| function_mismatch: whole receiver tells a -60 dBm carrier from none, every mismatch sample | at least 10 | tt 12.4 (worst of 3), ss 30 (worst of 3) | +2.42 (tt, sample 2) | mV | transistors, extracted core | met |
+| function_mismatch: whole receiver tells a -60 dBm carrier from none, every mismatch sample | at least 10 | tt 14.7 (worst of 3), ss 30 (worst of 3) | +4.72 (tt, sample 2) | mV | transistors, extracted core | met |
 | delay_supply_pull: largest change of a delay code's t_d from 1.62 V to 1.98 V, in half steps of the line at that code | at most 1 | tt 0.503 (worst of 20), ss 0.663 (worst of 20), ff 0.691 (worst of 20) | +0.309 (ff, sample 18) | half steps | transistors, schematic (pq_delay and kit gates) | met |
 
 The drawn core's own configuration holds pq_core alone to its row.
@@ -98,6 +98,7 @@ Stretch rows are printed and gate nothing. The sensitivity, and every contrast a
 
 These rows stand in signoff/pending, with the reason that it gives:
 
+- log_slope: 0.448 mV/dB at ss and 0.490 at ff (detect bench, extracted core, breakpoint-free noise sources), 0.581 at tt: the slope rests on the -60 dBm level, which moved by 1.5 to 5.7 mV when the noise sources changed realisation, and the earlier trrandom realisation read 0.523 and 0.525 (doc/failures.rst, Noise breakpoints in the receiver transients); the trim still takes the largest contrast whose slope just reaches 0.5, so the slope has no margin against the noise; no design change recorded yet
 - model_agreement: 39.2 % at tt (agree bench): the model's rise of det_raw from -60 to -50 dBm is 13.9 mV against the transistors' 9.9 mV, while its rise at -50 dBm over the stopped level, 87.5 mV against 102.3 mV (14.4 %), holds; five recorded versions of the model (doc/failures.rst, Model agreement), 19.6 % at best with each stage's frequency shifting with its swing, which broke the slow corner and was not kept
 
 signoff/pending also lists these open items of the design:
@@ -116,9 +117,9 @@ The detector's level rises with the logarithm of the input power. The plot shows
 
 | Corner | Carrier off, transistors (V) | -60 dBm (V) | -40 dBm (V) | Carrier off, model (V) |
 |---|---|---|---|---|
-| tt_1v80_25 | 1.2238 | 1.2436 | 1.2595 | 1.2144 |
-| ss_1v62_m40 | 0.9475 | 0.9800 | 0.9905 | 0.9329 |
-| ff_1v98_105 | 1.4929 | 1.5138 | 1.5243 | 1.4868 |
+| tt_1v80_25 | 1.2277 | 1.2493 | 1.2609 | 1.2144 |
+| ss_1v62_m40 | 0.9514 | 0.9821 | 0.9911 | 0.9329 |
+| ff_1v98_105 | 1.4968 | 1.5153 | 1.5251 | 1.4868 |
 
 ![Detector level against input power](log_response.png)
 
@@ -134,7 +135,7 @@ pq_core is 154.3 um by 114.4 um (17,670 um2), without the lumped inductors. The 
 
 ## Sign-off run
 
-`signoff run signoff/pirquench.toml` (signoff 1.6c) ended with the verdict below. The run records no date, and its report.json has the SHA-256 bd0fcc7c2aa477b5.
+`signoff run signoff/pirquench.toml` (signoff 1.6c) ended with the verdict below. The run records no date, and its report.json has the SHA-256 1d4647f011837bbc.
 
 ```
 SIGNOFF OPEN pirquench
@@ -143,7 +144,7 @@ SIGNOFF OPEN pirquench
 Checks that did not pass: spec (open).
 Checks with nothing to judge (N/A in the run): logic, liberty, arcs, reference, rebuilt, goals.
 
-`signoff run signoff/core.toml` (signoff 1.6c) ended with the verdict below. The run records no date, and its report.json has the SHA-256 1f0636660be0cf43.
+`signoff run signoff/core.toml` (signoff 1.6c) ended with the verdict below. The run records no date, and its report.json has the SHA-256 6712d43b66474f66.
 
 ```
 SIGNOFF PASS core
