@@ -83,10 +83,15 @@ blocks: check-corner build
 	  --out build/blocks/$(CORNER)
 
 # Run each block's shortest bench at the crossings of the supply, temperature
-# and passive ranges, outside CI
+# and passive ranges, then detect over each process's supply and temperature
+# box, outside CI
 crossings: build
-	@echo "crossings: signoff run crossings/pirquench_crossings.toml, about 15 minutes on 8 cores"
-	signoff run crossings/pirquench_crossings.toml
+	@status=0; \
+	echo "crossings: signoff run crossings/pirquench_crossings.toml, about 15 minutes on 8 cores"; \
+	signoff run crossings/pirquench_crossings.toml || status=1; \
+	echo "crossings: signoff run crossings/pirquench_box.toml, 18 detect runs, about 30 minutes on 8 cores"; \
+	signoff run crossings/pirquench_box.toml || status=1; \
+	exit $$status
 
 unit: build/.requirements
 	$(PYTHON) -m pytest -q tests
