@@ -2,10 +2,12 @@ Crossings
 =========
 
 `make crossings` runs each block's shortest bench once at four crossings of
-the specification's ranges, with pq_core extracted. Each crossing takes the
-tank codes that the tank bench picks there, as a part trimmed at that point
-would, and the delay code of its process corner. The table records the run of
-2026-12-21 on the design with the finer delay line (`signoff run
+the specification's ranges, with pq_core extracted, and then the detect bench
+over the supply and temperature box of each process. Each of the four
+crossings takes the tank codes that the tank bench picks there, as a part
+trimmed at that point would, and the delay code of its process corner. The
+table records the run of 2026-12-22 on the design of 550eab5, with the noise
+sources that set no breakpoints (`signoff run
 crossings/pirquench_crossings.toml`, verdict SIGNOFF FAIL), labelled by
 reading each record of its `spec/values.csv`. The tank codes come from an
 earlier `signoff sim crossings/pirquench_crossings.toml tank` on the same
@@ -51,22 +53,22 @@ the specification's.
    * - receiver
      - detect
      - ss, 1.62 V, 105 C, RC high
-     - contrast 20.2 mV, slope 1.02 mV/dB, weaker stage 710 mV
+     - contrast 20.1 mV, slope 1.01 mV/dB, weaker stage 728 mV
      - met
    * - receiver
      - detect
      - ff, 1.62 V, 105 C, RC low
-     - contrast 10.9 mV, slope 0.97 mV/dB, weaker stage 665 mV
-     - met
+     - contrast 7.2 mV, slope 1.03 mV/dB, weaker stage 662 mV
+     - contrast fails
    * - receiver
      - detect
      - tt, 1.98 V, 25 C
-     - contrast 27.8 mV, slope 0.39 mV/dB, weaker stage 1021 mV
+     - contrast 25.4 mV, slope 0.36 mV/dB, weaker stage 983 mV
      - slope fails
    * - receiver
      - detect
      - tt, 1.80 V, 105 C, RC high
-     - contrast 14.0 mV, slope 1.30 mV/dB, weaker stage 786 mV
+     - contrast 13.4 mV, slope 1.19 mV/dB, weaker stage 797 mV
      - met
    * - pq_core bank
      - bank
@@ -94,17 +96,105 @@ the specification's.
      - 0.026, 0.046, 0.024 and 0.039 uA
      - met
 
-The hot crossings hold every row since stage 1 follows its mirror and reaches
-1.5 times critical everywhere, and since the bank covers them with a code to
-spare; the thinnest is the contrast at ff with 1.62 V and 105 C, 10.9 mV.
-Two cases fail and stand in `signoff/pending`. At tt with 1.98 V the
-recorded delay code 5 reads 0.39 mV/dB, against 0.80 mV/dB at 1.80 V. The
-window between too little contrast and too little slope is about two codes
-of 0.6 ns wide at tt (make trim). At 1.98 V stage 1's tail ramp, which
-charges towards vdd, passes each level sooner, so stage 1 is further grown
-at t_d (doc/failures.rst, Log slope at tt with 1.98 V). Three shorter
-stage-1 ramps lost the slope at 1.80 V as well; a slow edge whose end level
-does not follow vdd has not been tried yet. The input stage
-puts 1.98002 V across the gate of a pull-up whose source sits at vdd, from a
-ripple of about 20 uV left on bias_off after three changes (doc/failures.rst,
-Input stage stress at 1.98 V), 0.02 mV over the project's own limit.
+Three cases fail and stand in `signoff/pending`. At ff with 1.62 V and
+105 C the contrast is 7.2 mV. It read 10.9 mV with the earlier trrandom
+noise sources, so this crossing had no margin against the noise
+realisation either. At tt with 1.98 V the recorded delay code 5 reads 0.36
+mV/dB, against 0.58 mV/dB at 1.80 V. The window between too little contrast
+and too little slope is about two codes of 0.6 ns wide at tt (make trim). At
+1.98 V stage 1's tail ramp, which charges towards vdd, passes each level
+sooner, so stage 1 is further grown at t_d (doc/failures.rst, Log slope at
+tt with 1.98 V). Three shorter stage-1 ramps lost the slope at 1.80 V as
+well; a slow edge whose end level does not follow vdd has not been tried
+yet. The input stage puts 1.98002 V across the gate of a pull-up whose
+source sits at vdd, from a ripple of about 20 uV left on bias_off after
+three changes (doc/failures.rst, Input stage stress at 1.98 V), 0.02 mV over
+the project's own limit. The other hot crossings hold every row, since
+stage 1 follows its mirror and reaches 1.5 times critical everywhere, and
+since the bank covers them with a code to spare.
+
+Supply and temperature box
+--------------------------
+
+`signoff run crossings/pirquench_box.toml` runs the detect bench at 1.62 and
+1.98 V and at -40, 25 and 105 C for each process, with that process's
+recorded codes (tt 3/3/5, ss 1/1/11, ff 6/6/5) and its passives, as a part
+trimmed once at its process corner meets them. The table records the same
+run (verdict SIGNOFF FAIL, 1374 s on 8 cores), labelled by reading each
+record of its `spec/values.csv`. Figures are -60 dBm contrast (limit 10 mV),
+log slope (limit 0.5 mV/dB) and the weaker stage's swing (limit 400 mV).
+The process corners of CI are the ss point at 1.62 V and -40 C and the ff
+point at 1.98 V and 105 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 14 14 14 14 14 14
+
+   * - Process
+     - Supply
+     - Contrast -40 C
+     - Contrast 25 C
+     - Contrast 105 C
+     - Slope -40 C
+     - Slope 25 C
+     - Slope 105 C
+   * - tt
+     - 1.62 V
+     - 3.4 (fails)
+     - 6.3 (fails)
+     - 9.4 (fails)
+     - 1.26
+     - 1.28
+     - 1.20
+   * - tt
+     - 1.98 V
+     - 22.3
+     - 25.4
+     - 23.4
+     - 0.29 (fails)
+     - 0.36 (fails)
+     - 0.52
+   * - ss
+     - 1.62 V
+     - 30.7
+     - 32.0
+     - 20.1
+     - 0.45 (fails)
+     - 0.42 (fails)
+     - 1.01
+   * - ss
+     - 1.98 V
+     - 10.5
+     - 13.0
+     - 23.7
+     - 0.43 (fails)
+     - 0.40 (fails)
+     - 0.41 (fails)
+   * - ff
+     - 1.62 V
+     - 15.4
+     - 13.7
+     - 7.2 (fails)
+     - 0.58
+     - 0.76
+     - 1.03
+   * - ff
+     - 1.98 V
+     - 15.1
+     - 13.7
+     - 18.5
+     - 0.31 (fails)
+     - 0.37 (fails)
+     - 0.49 (fails)
+
+The weaker stage swings 662 to 1080 mV at every point. Contrast fails at
+all three temperatures of tt with 1.62 V and at ff with 1.62 V and 105 C,
+and the slope at 10 of the 18 points, every 1.98 V point of ss and ff among
+them. The slope falls from 1.62 to 1.98 V at every process and
+temperature, as stage 1's tail ramp, which charges towards vdd, passes each
+level sooner at 1.98 V. The contrast rises with the supply at tt and at
+105 C, and falls with it at ss when cold. At ff and 1.98 V the slope also falls from 0.49 to
+0.31 mV/dB between 105 and -40 C with the supply held. These points stand
+in `signoff/pending` (crossings). They call for stage 1's edge to be set by
+the bias rather than by vdd, and for its growth through the phase window to
+stay put over temperature or for t_d to follow it.

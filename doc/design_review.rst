@@ -3,9 +3,10 @@ Design review
 
 The architecture was reviewed before any circuit was drawn, by reading it
 against the specification and working failing cases through it in numbers. A
-second reading of the architecture added the cases C1 to C4, and a review of
-the first cut by running it added D1 to D13. Each row gives the failing case,
-its severity, the fix taken, the bench or test that covers it, and its status.
+second reading of the architecture added the cases C1 to C4, a review of the
+first cut by running it added D1 to D13, and a review of the drawn core added
+E1 to E9. Each row gives the failing case, its severity, the fix taken, the
+bench or test that covers it, and its status.
 Figures name their bench and corner. They come from `signoff sim` runs of the
 committed design at the recorded codes, with pq_core extracted, unless a row
 says otherwise.
@@ -347,3 +348,108 @@ isolate a cause. No specification limit was eased.
      - A detect run on the extracted core fell from 11 to 15 CPU minutes to
        about 5 with the fingers merged. The README gives the CPU of every
        bench.
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted core was reviewed by running it: the clean-clone CI,
+detect at the supply and temperature ends of each process corner with that
+corner's codes, and a carrier whose phase walks against the quench. That
+review found E1 to E5, and a reading of its fixes found E6 to E9. The status
+column gives the state of this design (main at 550eab5) and names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 20 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - A part trimmed at its process corner fails its rows elsewhere in the
+       range: tt with 1.62 V loses contrast, and tt with 1.98 V, ss and ff
+       with 1.98 V and ss cold with 1.62 V lose slope. Stage 1's slow edge
+       charges towards vdd, and its crossing of the critical gm moves with
+       gm/I over temperature, while t_d stays put.
+     - high
+     - Stage 1's edge set by the bias at every point, and its growth
+       through the window held over temperature or followed by t_d; stage
+       2 alike; chosen on the model at every point of the box.
+     - make crossings (box); rows on short decks at the failing points.
+     - Open. The box run misses contrast at 4 and slope at 10 of 18 points
+       (doc/crossings.rst). No edge change tried yet.
+   * - E2
+     - log_slope rests on the -60 dBm level alone, which moves with the
+       noise realisation and the carrier phase, and the trim takes the
+       largest contrast whose slope just reaches 0.5 mV/dB.
+     - high
+     - The trim takes the best model sensitivity among codes whose slope
+       reaches 0.6 mV/dB half a step later and at the supply and
+       temperature ends of the corner.
+     - make trim; log_slope at the corners and crossings.
+     - Open. With the breakpoint-free noise sources the slope reads 0.58,
+       0.45 and 0.49 mV/dB at tt, ss and ff (CI run of 2b5a102), against
+       0.79, 0.52 and 0.52 with the trrandom sources; ss and ff stand in
+       signoff/pending.
+   * - E3
+     - The carrier is locked to the quench clock, so every quench starts
+       at one carrier phase and stage 2's start kick adds at one angle.
+     - medium
+     - A detect carrier offset so that its phase at the quench edge walks
+       through a whole cycle in each measured section.
+     - detect and detect_short.
+     - Open.
+   * - E4
+     - CI took 1672 s on a quiet 8-core machine with about 110 CPU-minutes
+       of runs, before the model, agreement and flow rows were added.
+     - medium
+     - See E9.
+     - The README's cost table; a clean-clone run.
+     - See E9.
+   * - E5
+     - make crossings ran four points and missed the points of E1.
+     - medium
+     - detect over the supply and temperature box of each process (1.62
+       and 1.98 V at -40, 25 and 105 C) with that process's codes, outside
+       CI.
+     - make crossings (crossings/pirquench_box.toml); doc/crossings.rst.
+     - Fixed for the check. The run on 550eab5 is recorded; the points it
+       misses belong to E1.
+   * - E6
+     - A slow edge on the tail mirror's gate fed from the 10 uA diode
+       starves it (0.36 pC needed, 0.08 pC delivered by t_d).
+     - high
+     - A diode leg of its own for the edge, or the RC edge kept on the
+       quench switch with its driver's high level set by the bias.
+     - startup point with q1 switching at 10 MHz, tail current at t_d and
+       at the end of the on-phase.
+     - Open, with E1.
+   * - E7
+     - At ss a slope bar of 0.6 mV/dB leaves only code 9, on the contrast
+       edge.
+     - high
+     - The trim fails, and says so, on an empty set; the window is widened
+       in the circuit, never the bar lowered.
+     - make trim at the three corners; tests of the empty case.
+     - Open, with E1 and E2.
+   * - E8
+     - At ff and 1.98 V the slope falls with temperature at a fixed supply
+       (0.52, 0.37 and 0.31 mV/dB at 105, 25 and -40 C in the review).
+     - high
+     - A tail reference that holds gm times Rp_eff over temperature, or
+       t_d that follows stage 1's growth; the model chooses.
+     - coupled bench at -40, 25 and 105 C; delay deck at -40 and 105 C.
+     - Open. The box run reads 0.49, 0.37 and 0.31 mV/dB there.
+   * - E9
+     - The CPU cap must keep CI within 30 minutes on 8 cores and within
+       120 minutes on 2.
+     - medium
+     - CI within 30 minutes on a quiet 8-core clean clone and under 150
+       CPU-minutes of runs, from cheaper decks and no duplicated runs.
+     - The README's cost table; a clean-clone run.
+     - The noise sources no longer set breakpoints, which removed a
+       quarter of the detect benches' time points. The clean-clone run of
+       2b5a102 took 25.2 minutes with about 148 CPU-minutes of runs.

@@ -95,7 +95,7 @@ Other targets:
 | `make datasheet` | writes doc/datasheet.md from the last whole sign-off run (`make test`) | seconds |
 | `make layout` | draws the core, signs it off and renders its picture | 3 minutes |
 | `make flow` | takes pq_sequencer through the stock OpenROAD flow on sky130hd into build/flow | 4 minutes |
-| `make crossings` | runs the crossings | 11 minutes |
+| `make crossings` | runs the crossings and detect over each process's supply and temperature box | 30 minutes |
 | `make blocks CORNER=...` | runs the block benches (tank, core, growth, coupled, detector, inject, inject_noise) | 5 minutes |
 | `make wakeup-phases` | runs the rx bench at ss_1v62_m40 with en at ten phases of clk_q | 15 minutes |
 
@@ -184,7 +184,7 @@ The extracted wiring and MIM fringe add capacitance to each tank node (about 75 
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at slow and hot with 1.62 V, fast and hot with 1.62 V, typical with 1.98 V, and typical transistors at 105 C with passives high. Each crossing takes the tank codes that the tank bench picks there, as a part trimmed at that point would, and the delay code of its process corner. Its configuration is `crossings/pirquench_crossings.toml`, kept out of `signoff/` because CI runs every configuration there. `doc/crossings.rst` records the last run. Every hot crossing meets its rows. At tt with 1.98 V the log slope is 0.39 mV/dB, and a bias device of the input stage sees 1.98002 V at -10 dBm, 0.02 mV over the project's own limit. Both stand in `signoff/pending`.
+`make crossings` runs each block's shortest bench once, outside CI, at slow and hot with 1.62 V, fast and hot with 1.62 V, typical with 1.98 V, and typical transistors at 105 C with passives high. Each crossing takes the tank codes that the tank bench picks there, as a part trimmed at that point would, and the delay code of its process corner. It then runs detect at 1.62 and 1.98 V and at -40, 25 and 105 C for each process with that process's recorded codes, as a part trimmed once at its corner meets them. Its configurations are `crossings/pirquench_crossings.toml` and `crossings/pirquench_box.toml`, kept out of `signoff/` because CI runs every configuration there. `doc/crossings.rst` records the last run. Over the box the contrast misses at tt with 1.62 V (3.4 to 9.4 mV) and at ff with 1.62 V and 105 C (7.2 mV), and the slope misses at 10 of 18 points (0.29 to 0.49 mV/dB), mostly at 1.98 V, because stage 1's tail ramp charges towards vdd. At tt with 1.98 V a bias device of the input stage also sees 1.98002 V at -10 dBm, 0.02 mV over the project's own limit. All of these stand in `signoff/pending`.
 
 ## Simulation cost
 
@@ -205,8 +205,8 @@ Every ngspice run uses one thread. The last clean-clone CI run of this design (`
 | sensitivity | receiver with both noise sources, carrier off and on, 150 periods each, outside CI | 15.6 us | 141 for the pair with the earlier trrandom sources |
 | growth, coupled, tank, core, bank, noise, detector, inject, inject_noise | block benches, outside CI | | 1 to 3 each |
 
-The noise sources cut the detect benches' time points by a quarter (doc/failures.rst, Noise breakpoints in the receiver transients). A 0.1 ns step in the delay bench would halve its cost but moves the supply pull by up to 0.13 half steps, so it was not kept. Other solver settings were tried on a four-period rx run and not kept: the sparse solver and KLU take the same time, device bypass saves about 3 %, and a looser vntol and abstol save a tenth of the Newton iterations at the cost of accuracy. `make trim` takes about 25 minutes on 8 cores when its transistor check runs, `make model` 4 minutes and `make crossings` about 11 minutes.
+The noise sources cut the detect benches' time points by a quarter (doc/failures.rst, Noise breakpoints in the receiver transients). A 0.1 ns step in the delay bench would halve its cost but moves the supply pull by up to 0.13 half steps, so it was not kept. Other solver settings were tried on a four-period rx run and not kept: the sparse solver and KLU take the same time, device bypass saves about 3 %, and a looser vntol and abstol save a tenth of the Newton iterations at the cost of accuracy. `make trim` takes about 25 minutes on 8 cores when its transistor check runs, `make model` 4 minutes and `make crossings` about 30 minutes.
 
 ## Open items
 
-Everything that is not met stands in `signoff/pending`, which CI prints. log_slope misses at ss and ff (0.45 and 0.49 mV/dB): it rests on the -60 dBm level alone, which moves by several mV between noise realisations, and the trim spends the slope's margin on contrast (doc/failures.rst, Noise breakpoints in the receiver transients). model_agreement misses at 39.2 % (the model's rise from -60 to -50 dBm, 13.9 mV against 9.9 mV; doc/failures.rst, Model agreement, five recorded versions). `make trim` on the model stops at ff, where the model's best delay is code 0, the short end of the line, so the recorded delay codes are still the earlier transistor trim's. The stretch sensitivity of -80 dBm is missed at tt (-74.5 dBm) and gates nothing. At the crossings the log slope at tt with 1.98 V and the input stage's stress at -10 dBm with 1.98 V (0.02 mV over) miss (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns, and g2 - g1 is 0.19 per ns at ff against 0.2; each of these has three or more recorded attempts in `doc/failures.rst`. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
+Everything that is not met stands in `signoff/pending`, which CI prints. log_slope misses at ss and ff (0.45 and 0.49 mV/dB): it rests on the -60 dBm level alone, which moves by several mV between noise realisations, and the trim spends the slope's margin on contrast (doc/failures.rst, Noise breakpoints in the receiver transients). model_agreement misses at 39.2 % (the model's rise from -60 to -50 dBm, 13.9 mV against 9.9 mV; doc/failures.rst, Model agreement, five recorded versions). `make trim` on the model stops at ff, where the model's best delay is code 0, the short end of the line, so the recorded delay codes are still the earlier transistor trim's. The stretch sensitivity of -80 dBm is missed at tt (-74.5 dBm) and gates nothing. Over the supply and temperature box the contrast misses at 4 of 18 points and the slope at 10, and the input stage's stress at -10 dBm with 1.98 V is 0.02 mV over (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns, and g2 - g1 is 0.19 per ns at ff against 0.2; each of these has three or more recorded attempts in `doc/failures.rst`. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.

@@ -108,7 +108,7 @@ signoff/pending also lists these open items of the design:
 - review_d1: the tail follows the mirror ratio within 9 % at the three corners but is 15 % low (1.54 mA against 1.80 mA) at ff with 1.62 V and 105 C (startup bench, crossings); four recorded attempts at stage 1 (doc/failures.rst, Stage 1 at 1.5 times critical everywhere)
 - review_d5: the largest voltage across a bank device is 2.017 V at 1.98 V, 37 mV over vdd, because a plate dips to -37 mV below vss against a terminal at vdd (bank bench, ff_1v98_105); three recorded attempts (doc/failures.rst, Bank device stress at 1.98 V): wider switches, wider plate pull-downs and both, 2.0153 V at best
 - review_r9: with stage 2 held off, stage 1 reaches 400 mV after 22.5, 26.2 and 24.5 ns at tt, ss and ff and 29.4 ns at ff with 1.62 V and 105 C (coupled bench), against 20 ns; three recorded attempts (doc/failures.rst, Stage 1 alone within 20 ns): a faster stage-1 ramp, a 13 um stage-1 pair and both, 21.5 ns at best at ff on the schematic, each taking stage 1 off the slow growth that the phase window needs
-- crossings: make crossings (doc/crossings.rst): detect's log slope at tt with 1.98 V is 0.39 mV/dB at tt's delay code (0.80 at 1.80 V), because stage 1's tail ramp charges towards vdd and passes each level sooner at 1.98 V (doc/failures.rst, Log slope at tt with 1.98 V); three shorter ramps (doc/failures.rst, same entry) lost the slope at 1.80 V too, and the slow edge with a supply-independent end level that this calls for has not been tried yet; the input stage puts 1.98002 V across the gate of a pfet whose source is at vdd at -10 dBm with 1.98 V, 0.02 mV over its own limit, after three changes (doc/failures.rst, Input stage stress at 1.98 V); every hot crossing meets its rows
+- crossings: make crossings (doc/crossings.rst): over each process's supply and temperature box with its recorded codes, detect misses 10 mV of contrast at tt with 1.62 V at -40, 25 and 105 C (3.4 to 9.4 mV) and at ff with 1.62 V and 105 C (7.2 mV), and 0.5 mV/dB of slope at 10 of 18 points (0.29 to 0.49 mV/dB: tt with 1.98 V at -40 and 25 C, ss at 1.62 V when cold and at every 1.98 V point, ff at every 1.98 V point), because stage 1's tail ramp charges towards vdd and passes each level sooner at 1.98 V (doc/failures.rst, Log slope at tt with 1.98 V), and at ff with 1.98 V the slope also falls from 0.49 to 0.31 mV/dB between 105 and -40 C; three shorter ramps (same entry) lost the slope at 1.80 V too, and the slow edge set by the bias that this calls for has not been tried yet; the input stage puts 1.98002 V across the gate of a pfet whose source is at vdd at -10 dBm with 1.98 V, 0.02 mV over its own limit, after three changes (doc/failures.rst, Input stage stress at 1.98 V)
 - review_d9: with both tails on, g2 - g1 is 0.19 per ns at ff_1v98_105 against 2 kappa = 0.2 per ns (coupled bench); stage 2's envelope shows no beat there and detect meets its rows; three recorded attempts (doc/failures.rst, Stage-2 growth margin at ff): 14 um and 13 um stage-2 pairs met the margin but compressed the log response so that make trim found less contrast at every corner, and a slower stage-1 ramp moved the contrast past the delay line
 
 ## Log response
