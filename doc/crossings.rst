@@ -198,3 +198,45 @@ level sooner at 1.98 V. The contrast rises with the supply at tt and at
 in `signoff/pending` (crossings). They call for stage 1's edge to be set by
 the bias rather than by vdd, and for its growth through the phase window to
 stay put over temperature or for t_d to follow it.
+
+The model bench was run at four of these points with the same codes
+(`signoff sim signoff/pirquench.toml model --corner CORNER --at vdd=... or
+--at temp=...`, on the design of e895616), to see whether it can choose the
+new edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Point
+     - Contrast, model
+     - Contrast, transistors
+     - Slope, model
+     - Slope, transistors
+   * - tt, 1.62 V, 25 C
+     - 8.8 mV
+     - 6.3 mV
+     - 0.85 mV/dB
+     - 1.28 mV/dB
+   * - tt, 1.98 V, 25 C
+     - 21.4 mV
+     - 25.4 mV
+     - 0.76 mV/dB
+     - 0.36 mV/dB
+   * - ss, 1.98 V, -40 C
+     - 14.2 mV
+     - 10.5 mV
+     - 0.43 mV/dB
+     - 0.43 mV/dB
+   * - ff, 1.98 V, -40 C
+     - 32.7 mV
+     - 15.1 mV
+     - 0.17 mV/dB
+     - 0.31 mV/dB
+
+The model loses slope where the transistors do at ss and ff with 1.98 V and
+-40 C. At tt with 1.98 V it keeps 0.76 mV/dB where the transistors read
+0.36, and at tt with 1.62 V its slope falls below its 1.02 mV/dB at 1.80 V
+where theirs rises. It reads stage 1's gain at the recorded t_d as 0.0, 1.4,
+12.1 and 0.1 dB at the four points. It cannot yet be trusted to place the
+new edge.
