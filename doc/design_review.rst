@@ -30,8 +30,8 @@ says otherwise.
      - core bench (tails held on, amplitude beside (4/pi) I Rp_eff);
        detect.swing_mv (stage_swing row).
      - met. core at tt: stage 1 843 mV against 833 mV, stage 2 1119 mV
-       against 1034 mV. stage_swing at ss_1v62_m40: 731 mV (CI run, extracted
-       core).
+       against 1034 mV. stage_swing at ss_1v62_m40: 711 mV (CI run of
+       2b5a102, extracted core).
    * - R2
      - A source follower rises by less than the per-side amplitude, so the
        first slope estimate was 0.3 mV/dB.
@@ -39,8 +39,8 @@ says otherwise.
      - Stage 2 near 1.1 V differential, follower sized for peak following.
      - detector bench (0.1 to 0.5 V a side); detect.slope_mv_db (log_slope).
      - detector at tt (schematic): 351 mV burst rise at 0.5 V a side.
-       log_slope at the trimmed codes: 0.79, 0.52 and 0.52 mV/dB at tt, ss
-       and ff (CI run, extracted core).
+       log_slope at the trimmed codes: 0.58, 0.45 and 0.49 mV/dB at tt, ss
+       and ff (CI run of 2b5a102, extracted core), unmet at ss and ff (E2).
    * - R3
      - Two regenerating tanks with strong coupling split into beating modes,
        and the log response turns into steps.
@@ -228,9 +228,9 @@ isolate a cause. No specification limit was eased.
      - See D11.
      - delay bench (delay_supply_pull); crossings (detect at tt, 1.98 V).
      - t_d fixed: the pull is at most 0.50, 0.66 and 0.69 half steps at tt,
-       ss and ff over 20 samples (CI run). detect at tt with 1.98 V still reads 0.39 mV/dB
-       (make crossings), although t_d no longer moves; listed under
-       crossings.
+       ss and ff over 20 samples (CI run of 2b5a102). detect at tt with
+       1.98 V still reads 0.36 mV/dB (make crossings), although t_d no
+       longer moves; listed under crossings.
    * - D3
      - In power-down 10 uA flows into ibias: 10.02 uA from all pins at ff.
      - high
@@ -283,8 +283,8 @@ isolate a cause. No specification limit was eased.
      - detect_short bench; tests/test_trim_choice.py.
      - Met. A finer delay line (steps of 0.60, 0.73 and 0.48 ns at tt, ss
        and ff) lets make trim take codes 5, 11 and 5, and the samples give
-       15.1, 12.4 and 12.7 mV at tt and 30.0, 32.4 and 36.5 mV at ss (CI
-       run). Before it, the worst sample was 9.98 mV at ss; the four
+       20.4, 14.7 and 14.7 mV at tt and 35.0, 30.0 and 36.9 mV at ss (CI
+       run of 2b5a102). Before it, the worst sample was 9.98 mV at ss; the four
        attempts are in doc/failures.rst (Contrast under mismatch).
    * - D8
      - On a loaded machine every rx and detect run hit its 30-minute limit.
