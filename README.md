@@ -166,8 +166,9 @@ The model explains where the sweep's best code sits. Stage 1 has barely started 
 |---|---|---|---|---|---|
 | -74.8 dBm, the model's sensitivity at 600 periods | 150 | 10.65 dB, within 0.95 dB (one standard error) | 5.17 mV, 4.29 mV | -0.11, 0.22 | `make sensitivity PERIODS=150` on this design, 141 CPU-minutes, 71 minutes |
 | -72 dBm | 100 | 11.73 dB, within 1.02 dB | 5.93 mV, 4.35 mV | -0.14, 0.22 | `make sensitivity PIN=-72` on the same netlist, 105 CPU-minutes |
+| -74.5 dBm, the model's sensitivity in the CI run of 2b5a102 | 150 | 5.60 dB, within 1.51 dB, so not within 1 dB (about 340 periods needed) | 3.19 mV, 4.73 mV | 0.09, 0.04 | `make sensitivity PIN=-74.5 PERIODS=150` on the design of 6bcc374 with the present noise sources, 98.4 CPU-minutes, 49 minutes |
 
-Both runs used the earlier trrandom noise sources, another realisation of the same densities, and have not been repeated with the present ones. The model then ran 600 periods, and gave -74.8 dBm at tt; with 500 periods it gives -74.5 dBm. At that level the transistors give 10 dB of SNR within the run's uncertainty, so the model's sensitivity at tt holds on transistors within about 1 dB. Lag 2 lies just outside the white-noise bound in both runs; if it is real it lowers the SNR by about 0.4 dB. The runs stay outside CI.
+The first two runs used the earlier trrandom noise sources and the third the present ones, another realisation of the same densities. The model then ran 600 periods, and gave -74.8 dBm at tt; with 500 periods it gives -74.5 dBm. With the trrandom sources the transistors gave 10 dB of SNR at -74.8 dBm within the run's uncertainty. With the present sources they give 5.6 dB at -74.5 dBm, with a smaller change of the mean (3.19 against 5.17 mV) and a slightly larger carrier-off sigma. The two realisations differ by more than either run's standard error, so one realisation's SNR spreads by several dB, and on the present one the model's sensitivity at tt is optimistic by a few dB. The power at which the transistors reach 10 dB with the present sources has not been run, and the third run would need about 340 periods to reach 1 dB. The runs stay outside CI.
 
 ## Layout
 
