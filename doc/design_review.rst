@@ -451,5 +451,7 @@ column gives the state of this design (main at 550eab5) and names its run.
        CPU-minutes of runs, from cheaper decks and no duplicated runs.
      - The README's cost table; a clean-clone run.
      - The noise sources no longer set breakpoints, which removed a
-       quarter of the detect benches' time points. The clean-clone run of
-       2b5a102 took 25.2 minutes with about 148 CPU-minutes of runs.
+       quarter of the detect benches' time points. The clean-clone runs of
+       2b5a102 and dbef0b6 took 25.2 and 26.0 minutes with about 148 and
+       147 CPU-minutes of runs, inside both bars, the CPU by less than its
+       run-to-run spread.
