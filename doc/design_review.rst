@@ -452,6 +452,6 @@ column gives the state of this design (main at 550eab5) and names its run.
      - The README's cost table; a clean-clone run.
      - The noise sources no longer set breakpoints, which removed a
        quarter of the detect benches' time points. The clean-clone runs of
-       2b5a102 and dbef0b6 took 25.2 and 26.0 minutes with about 148 and
-       147 CPU-minutes of runs, inside both bars, the CPU by less than its
-       run-to-run spread.
+       2b5a102, dbef0b6 and a69f275 took 25.2, 26.0 and 29.4 minutes with
+       about 148, 147 and 171 CPU-minutes of runs: inside 30 minutes, and
+       around the CPU bar. Open.

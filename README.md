@@ -189,7 +189,7 @@ The extracted wiring and MIM fringe add capacitance to each tank node (about 75 
 
 ## Simulation cost
 
-Every ngspice run uses one thread. The last clean-clone CI run of this design (`bash .ci/run` on main at 2b5a102 with an empty HOME) took 25.2 minutes on this 8-core machine, both configurations and the four faults included, and its runs add up to about 148 CPU-minutes, under the project's bar of 150 that keeps a 2-core machine inside CI's 120-minute limit. A clean-clone run of dbef0b6, whose changes after 2b5a102 touch only documents and the crossings target, took 26.0 minutes with about 147 CPU-minutes and wrote the identical values.csv. The three runs before the noise sources set no breakpoints took 28.7 to 31.5 minutes and 180 to 195 CPU-minutes. CPU time here depends on what runs beside it: the rx bench, whose deck did not change, cost 34.2 CPU-minutes in the last run against 45.8 in the run before, and a four-period rx run at tt took 66 s of ngspice time alone and 95 s beside three others. The figures below are ngspice's analysis time in the last run, and the model and agree benches' own CPU time.
+Every ngspice run uses one thread. The last clean-clone CI run of this design (`bash .ci/run` on main at 2b5a102 with an empty HOME) took 25.2 minutes on this 8-core machine, both configurations and the four faults included, and its runs add up to about 148 CPU-minutes, under the project's bar of 150 that keeps a 2-core machine inside CI's 120-minute limit. Clean-clone runs of dbef0b6 and a69f275, whose changes after 2b5a102 touch only documents and the crossings target, wrote the identical values.csv and took 26.0 and 29.4 minutes with about 147 and 171 CPU-minutes, so the same runs spread by about 15 % in time and CPU from one CI run to the next here, and the CPU bar is met in two of the three. The three runs before the noise sources set no breakpoints took 28.7 to 31.5 minutes and 180 to 195 CPU-minutes. CPU time here depends on what runs beside it: the rx bench, whose deck did not change, cost 34.2 CPU-minutes in the last run against 45.8 in the run before, and a four-period rx run at tt took 66 s of ngspice time alone and 95 s beside three others. The figures below are ngspice's analysis time in the last run, and the model and agree benches' own CPU time.
 
 | Bench | What runs | Simulated | CPU minutes |
 |---|---|---|---|
