@@ -25,15 +25,20 @@ def hold_gain(step_s, freq_hz):
     return math.sin(phase) / phase
 
 
-def trrandom_sigma(density_v, step_s=STEP_S, freq_hz=CARRIER_HZ):
-    """Sigma in volts of held Gaussian steps whose one-sided density at freq_hz is density_v per root hertz."""
+def check_sizing(density_v, step_s, freq_hz):
+    """Refuse a density, step or frequency that no source can be sized for."""
     for name, value in (("density", density_v), ("step", step_s), ("frequency", freq_hz)):
         if not math.isfinite(value) or value <= 0:
             raise ValueError(f"{name} must be a positive number, got {value!r}")
 
-    # Keep the carrier below the hold's Nyquist frequency, where the sinc is still well away from its null.
+    # Keep the carrier below the samples' Nyquist frequency, where the sinc is still well away from its null.
     if freq_hz * step_s >= 0.5:
         raise ValueError(f"a step of {step_s:g} s is too long for {freq_hz:g} Hz")
+
+
+def trrandom_sigma(density_v, step_s=STEP_S, freq_hz=CARRIER_HZ):
+    """Sigma in volts of held Gaussian steps whose one-sided density at freq_hz is density_v per root hertz."""
+    check_sizing(density_v, step_s, freq_hz)
 
     # Undo the sinc loss at the carrier, because held steps have a one-sided density of 2 sigma^2 T sinc^2.
     return density_v / (math.sqrt(2 * step_s) * hold_gain(step_s, freq_hz))
@@ -41,11 +46,7 @@ def trrandom_sigma(density_v, step_s=STEP_S, freq_hz=CARRIER_HZ):
 
 def interpolated_sigma(density_v, step_s=BENCH_STEP_S, freq_hz=CARRIER_HZ):
     """Sigma in volts of linearly interpolated Gaussian samples whose one-sided density at freq_hz is density_v."""
-    for name, value in (("density", density_v), ("step", step_s), ("frequency", freq_hz)):
-        if not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{name} must be a positive number, got {value!r}")
-    if freq_hz * step_s >= 0.5:
-        raise ValueError(f"a step of {step_s:g} s is too long for {freq_hz:g} Hz")
+    check_sizing(density_v, step_s, freq_hz)
 
     # Undo the triangle's sinc^2 at the carrier, because its density is 2 sigma^2 T sinc^4
     return density_v / (math.sqrt(2 * step_s) * hold_gain(step_s, freq_hz) ** 2)

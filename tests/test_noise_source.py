@@ -30,27 +30,48 @@ def test_shorter_step_needs_less_correction():
     assert long_step / short_step == pytest.approx(0.90470 / 0.65181, rel=1e-3)
 
 
-def test_held_steps_meet_the_density():
-    # Build held Gaussian steps and estimate their density at the carrier
-    step = 0.2e-9
-    oversample = 16
-    density = 3e-9
-    sigma = noise_source.trrandom_sigma(density, step)
-    rng = np.random.default_rng(7)
-    segment = 4096
-    segments = 64
+def carrier_density(make_wave, step, seed, oversample=16, segment=4096, segments=64):
+    """One-sided density within 150 MHz of the carrier of waves drawn by make_wave(rng, count, dt)."""
+    rng = np.random.default_rng(seed)
     dt = step / oversample
     freqs = np.fft.rfftfreq(segment, dt)
     band = np.abs(freqs - 2.44e9) < 0.15e9
     window = np.hanning(segment)
     power = np.zeros(band.sum())
     for _ in range(segments):
-        steps = rng.normal(0, sigma, segment // oversample + 1)
-        wave = np.repeat(steps, oversample)[:segment]
+        wave = make_wave(rng, segment, dt)
         spectrum = np.fft.rfft(wave * window)
         power += 2 * dt * np.abs(spectrum[band]) ** 2 / np.sum(window**2)
-    measured = math.sqrt(power.mean() / segments)
+    return math.sqrt(power.mean() / segments)
+
+
+def test_held_steps_meet_the_density():
+    # Build held Gaussian steps and estimate their density at the carrier
+    step = 0.2e-9
+    density = 3e-9
+    sigma = noise_source.trrandom_sigma(density, step)
+
+    def held(rng, count, dt):
+        steps = rng.normal(0, sigma, count // 16 + 1)
+        return np.repeat(steps, 16)[:count]
+
+    measured = carrier_density(held, step, seed=7)
     print(f"held steps give {measured * 1e9:.3f} nV/rtHz against {density * 1e9:.3f}")
+    assert measured == pytest.approx(density, rel=0.06)
+
+
+def test_interpolated_samples_meet_the_density():
+    # A long step, where the interpolation's sinc^2 differs most from a hold's sinc
+    step = 0.1937e-9
+    density = 3e-9
+    sigma = noise_source.interpolated_sigma(density, step)
+
+    def interpolated(rng, count, dt):
+        samples = rng.normal(0, sigma, count // 16 + 2)
+        return np.interp(np.arange(count) * dt, np.arange(len(samples)) * step, samples)
+
+    measured = carrier_density(interpolated, step, seed=11)
+    print(f"interpolated samples give {measured * 1e9:.3f} nV/rtHz against {density * 1e9:.3f}")
     assert measured == pytest.approx(density, rel=0.06)
 
 

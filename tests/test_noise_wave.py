@@ -75,30 +75,6 @@ def test_known_sigma_at_carrier():
         pytest.approx(1e-9 / math.sqrt(2 * 0.1e-9), rel=1e-6)
 
 
-def test_interpolated_samples_meet_the_density():
-    # A long step, where the interpolation's sinc^2 differs most from a hold's sinc
-    step = 0.1937e-9
-    oversample = 16
-    density = 3e-9
-    sigma = noise_source.interpolated_sigma(density, step)
-    rng = np.random.default_rng(11)
-    segment = 4096
-    dt = step / oversample
-    freqs = np.fft.rfftfreq(segment, dt)
-    band = np.abs(freqs - 2.44e9) < 0.15e9
-    window = np.hanning(segment)
-    power = np.zeros(band.sum())
-    segments = 64
-    for _ in range(segments):
-        samples = rng.normal(0, sigma, segment // oversample + 2)
-        wave = np.interp(np.arange(segment) * dt, np.arange(len(samples)) * step, samples)
-        spectrum = np.fft.rfft(wave * window)
-        power += 2 * dt * np.abs(spectrum[band]) ** 2 / np.sum(window**2)
-    measured = math.sqrt(power.mean() / segments)
-    print(f"interpolated samples give {measured * 1e9:.3f} nV/rtHz against {density * 1e9:.3f}")
-    assert measured == pytest.approx(density, rel=0.06)
-
-
 @pytest.mark.parametrize("stop", [0.0, -1e-9, float("nan"), float("inf")])
 def test_bad_stop_raises(stop):
     with pytest.raises(ValueError):
