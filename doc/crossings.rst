@@ -9,7 +9,10 @@ trimmed at that point would, and the delay code of its process corner. The
 table records the run of 2026-12-22 on the design of 550eab5, with the noise
 sources that set no breakpoints (`signoff run
 crossings/pirquench_crossings.toml`, verdict SIGNOFF FAIL), labelled by
-reading each record of its `spec/values.csv`. The tank codes come from an
+reading each record of its `spec/values.csv`. Three of its detect points
+(ss and ff with 1.62 V and 105 C, tt with 1.98 V) are also points of the box
+with the same codes and passives, and the box run gave the same figures, so
+the configuration now runs detect at tt with 1.80 V and 105 C only. The tank codes come from an
 earlier `signoff sim crossings/pirquench_crossings.toml tank` on the same
 tanks, because signoff runs no bench without a row; the tanks have not
 changed since. The limits of stage1_margin, stage2_margin, bank_plate_low,
