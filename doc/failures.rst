@@ -483,3 +483,16 @@ A 0.1 ns step in the delay bench was tried for the same reason and not
 kept. It halves the bench's cost, but against a 0.01 ns run it moves the
 delays by up to 31 ps and lowers the supply pull by up to 41 ps (0.13 half
 steps), where 0.05 ns stays within 14 and 9 ps.
+
+Contrast at 1.62 V over the box
+-------------------------------
+detect over each process's supply and temperature box, with the process's
+recorded codes (make crossings, on the design of 550eab5), misses 10 mV of
+-60 dBm contrast at tt with 1.62 V at -40, 25 and 105 C (3.4, 6.3 and 9.4
+mV) and at ff with 1.62 V and 105 C (7.2 mV; 10.9 mV with the earlier
+trrandom noise sources). At 1.62 V stage 1's tail ramp, which charges
+towards vdd, reaches each level later, so stage 1 has grown less by the
+fixed t_d and stage 2 starts from less of the carrier. This is the other
+side of the slope lost at 1.98 V (Log slope at tt with 1.98 V). No change
+has been tried yet: the fix is a stage-1 edge set by the bias rather than
+by vdd, and the points stand in signoff/pending (crossings).
