@@ -74,8 +74,10 @@ wakeup-phases: build
 	  --out build/wakeup_phases
 
 # Set the tank codes and the stage-2 delay
+# TRIM_ARGS=--transistors takes the delay from the detect sweep alone.
+TRIM_ARGS ?=
 trim: build
-	$(PYTHON) scripts/trim.py
+	$(PYTHON) scripts/trim.py $(TRIM_ARGS)
 
 # Run the block benches at one corner
 blocks: check-corner build

@@ -1,4 +1,5 @@
 * pirquench detect bench
+.param tswitch1=0.97u tswitch2=1.47u
 .include $ROOT/benches/detect.spi
 .tran 20p 1.98u 0 20p
 

@@ -1,4 +1,5 @@
 * pirquench detect bench, carrier off and -60 dBm only
+.param tswitch1=0.97u tswitch2=1.47u
 .include $ROOT/benches/detect.spi
 .tran 20p 1.48u 0 20p
 

@@ -202,6 +202,19 @@ in `signoff/pending` (crossings). They call for stage 1's edge to be set by
 the bias rather than by vdd, and for its growth through the phase window to
 stay put over temperature or for t_d to follow it.
 
+Four of these points stand as rows in CI, on short decks with the process
+corner's codes: function_1v62 (tt at 1.62 V, detect_short), log_slope_1v98
+(tt at 1.98 V), log_slope_slow_1v98 (ss at 1.98 V and -40 C) and
+log_slope_fast_m40 (ff at 1.98 V and -40 C), the last three on
+detect_slope, which runs -60 dBm from the settled bias and then -40 dBm.
+The slope deck reads 0.507, 0.458 and 0.405 mV/dB at those points (one
+`signoff sim` run each), against 0.36, 0.43 and 0.31 mV/dB on the full
+detect deck above: the -60 dBm section sits at another place in the noise
+waveform, and the slope rests on that level (doc/design_review.rst, E2).
+A trial design with the quench edges set by the bias and constant-gm tails
+was run over the same box and was not kept (doc/failures.rst, Quench edges
+from the bias and constant-gm tails, tried and not kept).
+
 The model bench was run at four of these points with the same codes
 (`signoff sim signoff/pirquench.toml model --corner CORNER --at vdd=... or
 --at temp=...`, on the design of e895616), to see whether it can choose the

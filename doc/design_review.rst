@@ -380,7 +380,13 @@ column gives the state of this design (main at 550eab5) and names its run.
        2 alike; chosen on the model at every point of the box.
      - make crossings (box); rows on short decks at the failing points.
      - Open. The box run misses contrast at 4 and slope at 10 of 18 points
-       (doc/crossings.rst). No edge change tried yet.
+       (doc/crossings.rst). A trial with the edges as steered bias currents
+       and constant-gm tails missed at 10 points and was not kept: stage
+       1's tail is off at t_d, and the contrast follows stage 2's growth
+       and swing rather than the edge (doc/failures.rst, Quench edges from
+       the bias and constant-gm tails, tried and not kept). Rows
+       function_1v62, log_slope_1v98, log_slope_slow_1v98 and
+       log_slope_fast_m40 hold four failing points in CI on short decks.
    * - E2
      - log_slope rests on the -60 dBm level alone, which moves with the
        noise realisation and the carrier phase, and the trim takes the
@@ -426,7 +432,10 @@ column gives the state of this design (main at 550eab5) and names its run.
        quench switch with its driver's high level set by the bias.
      - startup point with q1 switching at 10 MHz, tail current at t_d and
        at the end of the on-phase.
-     - Open, with E1.
+     - Open. The tail_edge bench switches q1 at 10 MHz and prints each
+       tail at t_d and at the end of the on-phase against the mirror ratio
+       times its reference, at 1.62, 1.80 and 1.98 V at every corner (rows
+       tail_mirror and tail_mirror_stage2). The edge itself is unchanged.
    * - E7
      - At ss a slope bar of 0.6 mV/dB leaves only code 9, on the contrast
        edge.
@@ -434,7 +443,11 @@ column gives the state of this design (main at 550eab5) and names its run.
      - The trim fails, and says so, on an empty set; the window is widened
        in the circuit, never the bar lowered.
      - make trim at the three corners; tests of the empty case.
-     - Open, with E1 and E2.
+     - Open. make trim TRIM_ARGS=--transistors takes the largest contrast
+       among the codes whose slope reaches 0.6 mV/dB half a step later on
+       the detect sweep, and fails when none does; it does not yet judge
+       the mismatch spread or the supply and temperature ends, and it has
+       not been run on this design.
    * - E8
      - At ff and 1.98 V the slope falls with temperature at a fixed supply
        (0.52, 0.37 and 0.31 mV/dB at 105, 25 and -40 C in the review).
@@ -442,7 +455,12 @@ column gives the state of this design (main at 550eab5) and names its run.
      - A tail reference that holds gm times Rp_eff over temperature, or
        t_d that follows stage 1's growth; the model chooses.
      - coupled bench at -40, 25 and 105 C; delay deck at -40 and 105 C.
-     - Open. The box run reads 0.49, 0.37 and 0.31 mV/dB there.
+     - Open. The box run reads 0.49, 0.37 and 0.31 mV/dB there. In the
+       trial of E1, tails proportional to absolute temperature held stage
+       2's growth at ff and 1.98 V to 0.588, 0.594 and 0.545 per ns at -40,
+       25 and 105 C (0.720, 0.611 and 0.414 on this design, coupled bench),
+       but the saturated swing then fell when cold and the cold points lost
+       contrast. No coupled or delay row at -40 and 105 C exists yet.
    * - E9
      - The CPU cap must keep CI within 30 minutes on 8 cores and within
        120 minutes on 2.

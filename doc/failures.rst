@@ -496,3 +496,57 @@ fixed t_d and stage 2 starts from less of the carrier. This is the other
 side of the slope lost at 1.98 V (Log slope at tt with 1.98 V). No change
 has been tried yet: the fix is a stage-1 edge set by the bias rather than
 by vdd, and the points stand in signoff/pending (crossings).
+
+Quench edges from the bias and constant-gm tails, tried and not kept
+--------------------------------------------------------------------
+Three changes were tried against the box failures above, on the extracted
+core unless the schematic is named, one `signoff sim` run a point.
+
+1. The RC ramp's driver was taken from an ideal 1.3 V rail, with the
+   matched switch of the mirror's diode leg at the same rail (schematic,
+   recorded codes). Stage 1's envelope at t_d (coupled bench, tt, -60 dBm)
+   read 1.57, 1.74 and 1.88 mV at 1.62, 1.80 and 1.98 V, against 1.42, 1.70
+   and 2.50 mV with the ramp to vdd, but detect still read 6.1 and 6.3 mV of
+   contrast at 1.62 and 1.98 V.
+2. The edges became steered currents from the reference (24 uA onto stage
+   1's switch gate, 60 uA onto stage 2's), with the ramp resistors cut to 2
+   um. Stage 1's envelope at t_d read 1.87, 1.85 and 2.00 mV over the
+   supply. With tank codes 3 and 3 and delay code 7, detect read 5.4, 14.3
+   and 20.2 mV of contrast and 1.36, 0.94 and 0.51 mV/dB of slope at 1.62,
+   1.80 and 1.98 V, so the contrast still followed vdd. A bench that
+   switches q1 at 10 MHz (tail_edge) showed why: stage 1's switch gate was
+   at 0.64 V at t_d and its tail still off at every supply, and the model
+   bench read 0 dB of stage-1 gain at t_d up to code 10. What follows vdd is
+   stage 2's growth after t_d (0.593, 0.627 and 0.640 per ns on the coupled
+   bench) and its saturated swing (869, 961 and 1038 mV at -60 dBm), which
+   the -60 dBm level, saturating stage 2 late in the on-phase, turns into
+   contrast. Holding the bank gates at 1.8 V moved stage 2's growth by less
+   than 0.2 %, and the tails at .op read 1.79, 1.81 and 1.82 mA.
+3. The tails came from a constant-gm reference whose output rose about in
+   proportion to absolute temperature (0.777 and 1.250 times its 25 C value
+   at -40 and 105 C at tt, supply pull at most 1.1 %). With ideal sources of
+   that law at ff and 1.98 V, stage 2's growth read 0.588, 0.594 and 0.545
+   per ns at -40, 25 and 105 C, against 0.720, 0.611 and 0.414 with the
+   flat reference; a law of T to the power 1.5 over-corrected (0.487, 0.613
+   and 0.637). At delay codes 7, 10 and 6 the slope held at the three
+   corners (0.94, 0.87 and 0.79 mV/dB), but the saturated swing now follows
+   the tail, so the cold points lost contrast (tt at 1.80 V and -40 C: 3.6
+   mV with a 747 mV swing). Over the box 10 of 18 points missed (contrast at
+   tt and ff with 1.62 V and at the cold 1.98 V points of tt and ff, slope
+   at the three ss points with 1.98 V), against 14 with the ramp to vdd.
+
+The trial was not merged, for three reasons. The reference's own mismatch
+(about 9 % sigma of its output, from its pfet mirror) spread the slow
+corner's mismatch samples over 3.5 to 19.3 mV of contrast at code 10,
+where the present design reads 30.0 to 36.9 mV. Under full swing the tails
+averaged 4 to 23 % below the mirror ratio times the reference (tail_edge),
+most at ff and 105 C. And after the core change tank 1 at tt sat halfway
+between codes 3 and 4 (2.469 and 2.413 GHz at the critical tail), the tank
+bench took code 4, and the detect sweep then read 4.6 to 7.6 mV and 0.31 to
+0.32 mV/dB at delay codes 3 to 7, against 14.3 mV and 0.94 mV/dB at code 7
+with tank code 3, so the trim stopped before it wrote any code. The trial
+stands on the branch edge-gm-trial. Still to try: a tail law between flat
+and proportional to absolute temperature, a larger reference mirror for
+its matching, a tank rule for a near tie that the detect sweep supports
+(here the code above the carrier was the better one), and a stage-2 swing
+limited by the supply headroom at every point rather than by its tail.

@@ -72,6 +72,39 @@ def test_detect_full_figures_need_the_minus_40_section(tmp_path):
         detect_post.figures(detect_wave(tmp_path, 0.5, 0.7, stop=1.48e-6), VDD)
 
 
+def slope_wave(tmp_path, low, high, stop=1.48e-6, first=0.3e-6):
+    time = np.arange(0, stop, STEP)
+    gate = quench_gate(time, first)
+    raw = np.where(time < 0.97e-6, low, high)
+    carrier = np.sin(2 * np.pi * 2.44e9 * time) * (gate > 0)
+    return write_wave(tmp_path / "detect.txt", {
+        "time": time,
+        detect_post.RAW: raw,
+        detect_post.STAGE1: 0.6 * carrier,
+        detect_post.STAGE2: 0.8 * carrier,
+        detect_post.GATE: gate,
+    })
+
+
+@pytest.mark.parametrize("low, high, slope", [(1.00, 1.02, 1.0), (1.02, 1.00, -1.0)])
+def test_slope_run_takes_minus_60_then_minus_40(tmp_path, low, high, slope):
+    # 20 mV over 20 dB is 1 mV/dB, and a falling level gives a negative slope
+    result = detect_post.slope_figures(slope_wave(tmp_path, low, high), VDD)
+    assert result["slope_mv_db"] == pytest.approx(slope, abs=0.001)
+    assert result["level_60_v"] == pytest.approx(low, abs=1e-6)
+    assert result["swing_mv"] == pytest.approx(600, abs=2)
+
+
+def test_slope_run_needs_its_minus_40_section(tmp_path):
+    with pytest.raises(MeasureError):
+        detect_post.slope_figures(slope_wave(tmp_path, 1.00, 1.02, stop=0.98e-6), VDD)
+
+
+def test_slope_run_refuses_a_late_first_quench(tmp_path):
+    with pytest.raises(MeasureError):
+        detect_post.slope_figures(slope_wave(tmp_path, 1.00, 1.02, first=0.5e-6), VDD)
+
+
 @pytest.mark.parametrize("phase", [7, 11])
 def test_detect_swing_sees_one_weak_minus_60_phase(tmp_path, phase):
     # On-phases 7 to 11 after the first quench lie in the -60 dBm section

@@ -46,3 +46,33 @@ def test_check_fails_a_choice_that_misses_on_transistors(pairs):
 def test_check_fails_on_a_code_outside_the_sweep():
     with pytest.raises(KeyError):
         trim.check("tt_1v80_25", 5, points([(18.8, 0.7)]))
+
+
+def test_sweep_choice_takes_the_largest_contrast_that_holds_the_bar():
+    # code 2 has more contrast but falls under 0.6 half a step later
+    sweep = points([(9.0, 1.1), (14.0, 0.9), (19.8, 0.62), (21.0, 0.4)])
+    assert trim.sweep_choice(sweep) == 1
+    assert trim.sweep_choice(sweep, spread=0.0) == 2
+
+
+def test_sweep_choice_fails_when_no_code_holds_the_bar():
+    with pytest.raises(trim.TrimError):
+        trim.sweep_choice(points([(19.0, 0.55), (21.0, 0.4)]))
+
+
+@pytest.mark.parametrize("pairs, more", [
+    ([(9.0, 1.1), (14.0, 0.9), (19.8, 0.8)], [5, 6]),
+    ([(19.8, 0.5), (21.0, 0.4), (22.0, 0.3)], [0, 1]),
+    ([(9.0, 1.1), (14.0, 0.9), (19.8, 0.5)], []),
+])
+def test_widen_moves_towards_the_choice(pairs, more):
+    # codes 2 to 4: the choice at the long end, no code over the bar, the choice inside
+    sweep = {code + 2: figures for code, figures in points(pairs).items()}
+    assert trim.widen(sweep) == more
+
+
+def test_widen_refuses_a_sweep_with_a_gap():
+    sweep = points([(9.0, 1.1), (14.0, 0.9), (19.8, 0.8)])
+    del sweep[1]
+    with pytest.raises(trim.TrimError):
+        trim.widen(sweep)

@@ -1,0 +1,21 @@
+* pirquench detect bench, -60 and -40 dBm only
+.param tswitch1=0.47u tswitch2=0.97u
+.include $ROOT/benches/detect.spi
+.tran 20p 1.48u 0 20p
+
+.control
+set num_threads=1
+run
+rusage time
+set wr_singlescale
+set wr_vecnames
+* refuse a run that outlasts its noise waveform
+let run_end = time[length(time) - 1]
+if run_end > noise_stop
+  echo "detect: error: the run ends at $&run_end s, after the noise waveform at $&noise_stop s"
+else
+  wrdata detect.txt v(xdut.xanalog.det_raw) v(xdut.xanalog.out1p)-v(xdut.xanalog.out1n) v(xdut.xanalog.out2p)-v(xdut.xanalog.out2n) v(xdut.q1)
+  echo "detect: waveforms written"
+end
+.endc
+.end
