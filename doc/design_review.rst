@@ -472,4 +472,6 @@ column gives the state of this design (main at 550eab5) and names its run.
        quarter of the detect benches' time points. The clean-clone runs of
        2b5a102, dbef0b6 and a69f275 took 25.2, 26.0 and 29.4 minutes with
        about 148, 147 and 171 CPU-minutes of runs: inside 30 minutes, and
-       around the CPU bar. Open.
+       around the CPU bar. With the slope deck and the tail edge bench the
+       clean-clone run of 4931acc took 24.7 minutes and 158 CPU-minutes,
+       over the bar. Open.

@@ -26,6 +26,8 @@ SOURCES = {
     "rx": "transistors, extracted core",
     "detect": "transistors, extracted core",
     "detect_short": "transistors, extracted core",
+    "detect_slope": "transistors, extracted core",
+    "tail_edge": "transistors, extracted core",
     "powerdown": "transistors, extracted core",
     "startup": "transistors, extracted core",
     "core_alone": "transistors, extracted core",

@@ -17,7 +17,7 @@ pirquench is a SKY130 hard macro that wakes a sensor-node chip on a 2.44 GHz on-
 
 ## Results
 
-The core (pq_core) is drawn and every row below runs on its extracted netlist, with the other blocks as schematics. The figures come from the last CI run (`bash .ci/run` on a clean clone of main at 2b5a102 with an empty HOME) of this design at the recorded codes, which ended `SIGNOFF OPEN` with every failing row on the pending list; doc/datasheet.md is generated from the same run. signoff's table calls them figures on the schematic, because every block but the core is one; each run's netlist carries the core as extracted by the project. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on two seeded noise sources, one at the input and one into tank 2, each sized from a .noise run at the bias where its stage starts to regenerate. They are waveforms of Gaussian samples from a fixed seed (`pirquench/noise_wave.py`), which set no breakpoints. Every contrast and slope is therefore a .noise estimate for one noise realisation, and the log slope at ss and ff moves across its limit between realisations (Open items).
+The core (pq_core) is drawn and every row below runs on its extracted netlist, with the other blocks as schematics. The figures come from the last CI run (`bash .ci/run` on a clean clone of main at 4931acc with an empty HOME) of this design at the recorded codes, which ended `SIGNOFF OPEN` with every failing row on the pending list; doc/datasheet.md is generated from the same run. signoff's table calls them figures on the schematic, because every block but the core is one; each run's netlist carries the core as extracted by the project. Device noise is absent in ngspice transients, so the carrier-off level of the detect bench rests on two seeded noise sources, one at the input and one into tank 2, each sized from a .noise run at the bias where its stage starts to regenerate. They are waveforms of Gaussian samples from a fixed seed (`pirquench/noise_wave.py`), which set no breakpoints. Every contrast and slope is therefore a .noise estimate for one noise realisation, and the log slope at ss and ff moves across its limit between realisations (Open items).
 
 | Row | Specification's limit | Figure | Run: configuration, bench, corner; netlist |
 |---|---|---|---|
@@ -44,6 +44,11 @@ The project adds rows of its own. They are not the specification's, and they hol
 | delay_supply_pull | at most 1 half step | at most 0.50, 0.66, 0.69 over 20 samples | CI, pirquench.toml, delay, tt, ss, ff; schematic (pq_delay and kit gates) |
 | stage2_margin | at least 1.5 | 2.15, 2.28, 1.87 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
 | stage1_margin | at least 1.5 | 1.95, 2.07, 1.70 | CI, pirquench.toml, startup, tt, ss, ff; extracted core |
+| function_1v62, -60 dBm contrast at tt with 1.62 V | at least 10 mV | 6.29 mV, unmet (signoff/pending) | CI, pirquench.toml, detect_short, tt_1v80_25 at 1.62 V; extracted core |
+| log_slope_1v98, at tt with 1.98 V | at least 0.5 mV/dB | 0.507 mV/dB | CI, pirquench.toml, detect_slope, tt_1v80_25 at 1.98 V; extracted core |
+| log_slope_slow_1v98, at ss with 1.98 V and -40 C | at least 0.5 mV/dB | 0.458 mV/dB, unmet (signoff/pending) | CI, pirquench.toml, detect_slope, ss_1v62_m40 at 1.98 V; extracted core |
+| log_slope_fast_m40, at ff with 1.98 V and -40 C | at least 0.5 mV/dB | 0.405 mV/dB, unmet (signoff/pending) | CI, pirquench.toml, detect_slope, ff_1v98_105 at -40 C; extracted core |
+| tail_mirror and tail_mirror_stage2, tails at the end of the on-phase against the mirror ratio | within 10 % | -4.8 to -24.9 % and -3.8 to -23.6 %, unmet (signoff/pending) | CI, pirquench.toml, tail_edge, every corner at 1.62 and 1.98 V; extracted core |
 
 The rows that are not met stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`. `signoff run signoff/core.toml` signs off the drawn core alone: DRC in both decks, LVS, extraction and its own row (the weaker stage's amplitude with the tails held on) at three corners.
 
@@ -191,17 +196,19 @@ The extracted wiring and MIM fringe add capacitance to each tank node (about 75 
 
 ## Simulation cost
 
-Every ngspice run uses one thread. The last clean-clone CI run of this design (`bash .ci/run` on main at 2b5a102 with an empty HOME) took 25.2 minutes on this 8-core machine, both configurations and the four faults included, and its runs add up to about 148 CPU-minutes, under the project's bar of 150 that keeps a 2-core machine inside CI's 120-minute limit. Clean-clone runs of dbef0b6 and a69f275, whose changes after 2b5a102 touch only documents and the crossings target, wrote the identical values.csv and took 26.0 and 29.4 minutes with about 147 and 171 CPU-minutes, so the same runs spread by about 15 % in time and CPU from one CI run to the next here, and the CPU bar is met in two of the three. The three runs before the noise sources set no breakpoints took 28.7 to 31.5 minutes and 180 to 195 CPU-minutes. CPU time here depends on what runs beside it: the rx bench, whose deck did not change, cost 34.2 CPU-minutes in the last run against 45.8 in the run before, and a four-period rx run at tt took 66 s of ngspice time alone and 95 s beside three others. The figures below are ngspice's analysis time in the last run, and the model and agree benches' own CPU time.
+Every ngspice run uses one thread. The last clean-clone CI run of this design (`bash .ci/run` on main at 4931acc with an empty HOME) took 24.7 minutes on this 8-core machine, both configurations and the four faults included, and its process tree used 158 CPU-minutes (user and system time), over the project's bar of 150 that keeps a 2-core machine inside CI's 120-minute limit. The slope deck and the tail edge bench, new in that run, add about 18 CPU-minutes; without them the earlier clean-clone runs of 2b5a102, dbef0b6, a69f275 and 706c812 used about 148, 147, 171 and 142 CPU-minutes in 25.2, 26.0, 29.4 and 24.6 minutes, with identical figures, so the same runs spread by about 15 % from one CI run to the next here. CPU time here depends on what runs beside it: a four-period rx run at tt took 66 s of ngspice time alone and 95 s beside three others. The figures below are ngspice's analysis time in the last run, and the model and agree benches' own CPU time.
 
 | Bench | What runs | Simulated | CPU minutes |
 |---|---|---|---|
-| rx | whole receiver, 32 quench periods | 3.3 us | 11.6 at most, 34.2 for three corners |
-| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | 7.5 at most, 22.0 for three corners |
-| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss | 1.48 us | 5.9 at most, 31.9 for six samples |
-| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs a sample | 0.9 at most, 32.2 for 60 samples |
-| agree | receiver without noise sources, quench stopped, -60 and -50 dBm, then the model | 2.17 us | 8.3 |
-| model | block runs (.ac, .noise, two transients, detector, mismatch) and the model over 16 codes | | 2.2 at most, 6.5 for three corners |
-| powerdown | two macros, cold and after four quench periods | 10.7 us | 4.2 |
+| rx | whole receiver, 32 quench periods | 3.3 us | 10.4 at most, 31.1 for three corners |
+| detect | whole receiver with both noise sources, 15 periods after 2 of run-in | 1.98 us | 6.7 at most, 19.8 for three corners |
+| detect_short | as detect, carrier off and -60 dBm only; 3 mismatch samples at tt and ss, and tt at 1.62 V | 1.48 us | 5.0 at most, 32.9 for seven runs |
+| detect_slope | as detect, -60 dBm from the settled bias, then -40 dBm; tt at 1.98 V, ss at 1.98 V, ff at -40 C | 1.48 us | 4.0 at most, 11.8 for three runs |
+| delay | 16 codes of pq_delay at three supplies through kit gates | 3 runs a sample | 0.8 at most, 30.2 for 60 samples |
+| agree | receiver without noise sources, quench stopped, -60 and -50 dBm, then the model | 2.17 us | 7.7 |
+| model | block runs (.ac, .noise, two transients, detector, mismatch) and the model over 16 codes | | 2.2 at most, 6.3 for three corners |
+| tail_edge | whole receiver without noise, q1 switching, four quench periods; 1.62 and 1.98 V at every corner | 0.42 us | about 1 each, about 6 for six runs |
+| powerdown | two macros, cold and after four quench periods | 10.7 us | 3.7 |
 | flow | stock OpenROAD flow on sky130hd, then timing at slow and fast | | about 3.5 |
 | startup, sequencer | balanced pairs; Icarus testbench | | under 0.5 |
 | faults | coupling_decade (the model bench at three corners, 4.8), bias_copy_on_wrong_enable (startup), run_on_rising_edge (sequencer), tank_strap_short (the core) | | about 5 |
@@ -212,4 +219,4 @@ The noise sources cut the detect benches' time points by a quarter (doc/failures
 
 ## Open items
 
-Everything that is not met stands in `signoff/pending`, which CI prints. log_slope misses at ss and ff (0.45 and 0.49 mV/dB): it rests on the -60 dBm level alone, which moves by several mV between noise realisations, and the trim spends the slope's margin on contrast (doc/failures.rst, Noise breakpoints in the receiver transients). model_agreement misses at 39.2 % (the model's rise from -60 to -50 dBm, 13.9 mV against 9.9 mV; doc/failures.rst, Model agreement, five recorded versions). `make trim` on the model stops at ff, where the model's best delay is code 0, the short end of the line, so the recorded delay codes are still the earlier transistor trim's. The stretch sensitivity of -80 dBm is missed at tt (-74.5 dBm) and gates nothing. Over the supply and temperature box the contrast misses at 4 of 18 points and the slope at 10, and the input stage's stress at -10 dBm with 1.98 V is 0.02 mV over (doc/crossings.rst). The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns, and g2 - g1 is 0.19 per ns at ff against 0.2; each of these has three or more recorded attempts in `doc/failures.rst`. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
+Everything that is not met stands in `signoff/pending`, which CI prints. log_slope misses at ss and ff (0.45 and 0.49 mV/dB): it rests on the -60 dBm level alone, which moves by several mV between noise realisations, and the trim spends the slope's margin on contrast (doc/failures.rst, Noise breakpoints in the receiver transients). model_agreement misses at 39.2 % (the model's rise from -60 to -50 dBm, 13.9 mV against 9.9 mV; doc/failures.rst, Model agreement, five recorded versions). `make trim` on the model stops at ff, where the model's best delay is code 0, the short end of the line, so the recorded delay codes are still the earlier transistor trim's. The stretch sensitivity of -80 dBm is missed at tt (-74.5 dBm) and gates nothing. Over the supply and temperature box the contrast misses at 4 of 18 points and the slope at 10, and the input stage's stress at -10 dBm with 1.98 V is 0.02 mV over (doc/crossings.rst); three of those points miss as rows in CI (function_1v62, log_slope_slow_1v98 and log_slope_fast_m40), and a trial with the quench edges set by the bias and constant-gm tails was not kept (doc/failures.rst). Under full swing the tails average up to 25 % below their mirror ratio (tail_mirror, tail_mirror_stage2). CI's runs used 158 CPU-minutes against the bar of 150. The bank sees 37 mV over vdd at ff, the tail is 15 % below its mirror ratio at ff with 1.62 V, stage 1 alone takes 22 to 29 ns to reach 400 mV against 20 ns, and g2 - g1 is 0.19 per ns at ff against 0.2; each of these has three or more recorded attempts in `doc/failures.rst`. The design review and its status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.

@@ -87,6 +87,12 @@ The project adds rows of its own, beyond the specification's.
 | stage2_margin: stage 2's negative conductance over the loaded tank's, tail fully on | at least 1.5 | tt 2.15, ss 2.28, ff 1.87 | +0.366 (ff) |  | transistors, extracted core | met |
 | function_mismatch: whole receiver tells a -60 dBm carrier from none, every mismatch sample | at least 10 | tt 14.7 (worst of 3), ss 30 (worst of 3) | +4.72 (tt, sample 2) | mV | transistors, extracted core | met |
 | delay_supply_pull: largest change of a delay code's t_d from 1.62 V to 1.98 V, in half steps of the line at that code | at most 1 | tt 0.503 (worst of 20), ss 0.663 (worst of 20), ff 0.691 (worst of 20) | +0.309 (ff, sample 18) | half steps | transistors, schematic (pq_delay and kit gates) | met |
+| function_1v62: whole receiver tells a -60 dBm carrier from none at 1.62 V, typical transistors, the typical corner's codes | at least 10 | 6.29 | -3.71 (tt) | mV | transistors, extracted core | unmet, pending |
+| log_slope_1v98: detector log slope at 1.98 V, typical transistors, the typical corner's codes | at least 0.5 | 0.507 | +0.00716 (tt) | mV/dB | transistors, extracted core | met |
+| log_slope_slow_1v98: detector log slope at 1.98 V and -40 C, slow transistors, the slow corner's codes | at least 0.5 | 0.458 | -0.0416 (ss) | mV/dB | transistors, extracted core | unmet, pending |
+| log_slope_fast_m40: detector log slope at 1.98 V and -40 C, fast transistors, the fast corner's codes | at least 0.5 | 0.405 | -0.095 (ff) | mV/dB | transistors, extracted core | unmet, pending |
+| tail_mirror: stage 1's tail at the end of the on-phase, q1 switching at 10 MHz, against the mirror ratio times its reference | at least -10, at most 10 | tt -16.4 (worst of 2), ss -17.1 (worst of 2), ff -24.9 (worst of 2) | -14.9 (ff) | % | transistors, extracted core | unmet, pending |
+| tail_mirror_stage2: stage 2's tail at the end of the on-phase, q1 switching at 10 MHz, against the mirror ratio times its reference | at least -10, at most 10 | tt -9.81 (worst of 2), ss -11 (worst of 2), ff -23.6 (worst of 2) | -13.6 (ff) | % | transistors, extracted core | unmet, pending |
 
 The drawn core's own configuration holds pq_core alone to its row.
 
@@ -100,15 +106,20 @@ These rows stand in signoff/pending, with the reason that it gives:
 
 - log_slope: 0.448 mV/dB at ss and 0.490 at ff (detect bench, extracted core, breakpoint-free noise sources), 0.581 at tt: the slope rests on the -60 dBm level, which moved by 1.5 to 5.7 mV when the noise sources changed realisation, and the earlier trrandom realisation read 0.523 and 0.525 (doc/failures.rst, Noise breakpoints in the receiver transients); the trim still takes the largest contrast whose slope just reaches 0.5, so the slope has no margin against the noise; no design change recorded yet
 - model_agreement: 39.2 % at tt (agree bench): the model's rise of det_raw from -60 to -50 dBm is 13.9 mV against the transistors' 9.9 mV, while its rise at -50 dBm over the stopped level, 87.5 mV against 102.3 mV (14.4 %), holds; five recorded versions of the model (doc/failures.rst, Model agreement), 19.6 % at best with each stage's frequency shifting with its swing, which broke the slow corner and was not kept
+- function_1v62: 6.3 mV of -60 dBm contrast at tt with 1.62 V on the typical corner's codes (detect_short; 5.1 to 5.7 mV over its mismatch samples), against 10 mV: at 1.62 V stage 2 grows more slowly after t_d and saturates lower, and the -60 dBm level, which saturates stage 2 late in the on-phase, loses most of its rise; three recorded attempts (doc/failures.rst, Quench edges from the bias and constant-gm tails, tried and not kept: a bias-set rail for the ramp, edges as steered bias currents, constant-gm tails), 16.1 mV at best there at 105 C and 5.4 mV at 25 C, none kept
+- log_slope_slow_1v98: 0.458 mV/dB at ss with 1.98 V and -40 C on the slow corner's codes (detect_slope), against 0.5: stage 1's ramp, which charges towards vdd, and stage 2's growth both rise with the supply; three recorded attempts (doc/failures.rst, Quench edges from the bias and constant-gm tails, tried and not kept), 0.33 mV/dB in the trial, none kept
+- log_slope_fast_m40: 0.405 mV/dB at ff with 1.98 V and -40 C on the fast corner's codes (detect_slope), against 0.5: stage 2 grows at 0.720 per ns there against 0.414 at 105 C (coupled bench), as the pair's gm over its tail current rises when cold; three recorded attempts (doc/failures.rst, Quench edges from the bias and constant-gm tails, tried and not kept), 1.23 mV/dB in the trial with constant-gm tails, which was not kept for its contrast and mismatch
+- tail_mirror: stage 1's tail at the end of the on-phase, averaged over whole carrier cycles under full swing, is 4.8 to 24.9 % below the mirror ratio times its reference (tail_edge, 1.62 and 1.98 V at every corner), worst at ff with 1.62 V, against 10 %; the tail's drain swings with the tank at twice the carrier, so its average falls below the .op value (within 9 % at the corners, review_d1); no design attempt on this row yet
+- tail_mirror_stage2: stage 2's tail at the end of the on-phase is 3.8 to 23.6 % below the mirror ratio times its reference (tail_edge), worst at ff with 1.62 V, against 10 %, for the reason of tail_mirror; no design attempt on this row yet
 
 signoff/pending also lists these open items of the design:
 
 - trim: make trim chooses the delay on the model, and its last run stopped at ff because the model's best code there is 0, the short end of the line (-74.9 dBm against -71.3 dBm at the recorded code 5); the recorded codes are still the earlier transistor trim's, and delay_span counts spare codes around them, not around the model's best delay at ff (doc/failures.rst, Model trim at the fast corner)
-- ci_cost: the clean-clone CI runs of 2b5a102, dbef0b6 and a69f275 took 25.2, 26.0 and 29.4 minutes on this 8-core machine with about 148, 147 and 171 CPU-minutes of runs, inside the 30-minute aim and around the bar of 150, after the noise sources stopped setting breakpoints (a quarter fewer time points in the detect benches); the margin is smaller than the run-to-run spread of CPU time here (the unchanged rx deck took 34.2 CPU-minutes in the run of 2b5a102 and 45.8 in the run before it), and the crossing rows still to come add more; attempts recorded in the README's cost section: breakpoint-free noise (kept), a 0.1 ns delay-bench step (not kept, it moves the supply pull by 0.13 half steps), and solver settings on an rx run (KLU or sparse, bypass, looser tolerances: not kept)
+- ci_cost: the clean-clone CI run of 4931acc took 24.7 minutes on this 8-core machine, and its process tree used 158 CPU-minutes against the bar of 150; the slope deck and the tail edge bench added in that run cost about 18 CPU-minutes, and the runs before them (2b5a102, dbef0b6, a69f275 and 706c812) used about 148, 147, 171 and 142 CPU-minutes with identical figures, a spread of about 15 % from one run to the next here; attempts recorded in the README's cost section: breakpoint-free noise (kept), a 0.1 ns delay-bench step (not kept, it moves the supply pull by 0.13 half steps), and solver settings on an rx run (KLU or sparse, bypass, looser tolerances: not kept)
 - review_d1: the tail follows the mirror ratio within 9 % at the three corners but is 15 % low (1.54 mA against 1.80 mA) at ff with 1.62 V and 105 C (startup bench, crossings); four recorded attempts at stage 1 (doc/failures.rst, Stage 1 at 1.5 times critical everywhere)
 - review_d5: the largest voltage across a bank device is 2.017 V at 1.98 V, 37 mV over vdd, because a plate dips to -37 mV below vss against a terminal at vdd (bank bench, ff_1v98_105); three recorded attempts (doc/failures.rst, Bank device stress at 1.98 V): wider switches, wider plate pull-downs and both, 2.0153 V at best
 - review_r9: with stage 2 held off, stage 1 reaches 400 mV after 22.5, 26.2 and 24.5 ns at tt, ss and ff and 29.4 ns at ff with 1.62 V and 105 C (coupled bench), against 20 ns; three recorded attempts (doc/failures.rst, Stage 1 alone within 20 ns): a faster stage-1 ramp, a 13 um stage-1 pair and both, 21.5 ns at best at ff on the schematic, each taking stage 1 off the slow growth that the phase window needs
-- crossings: make crossings (doc/crossings.rst): over each process's supply and temperature box with its recorded codes, detect misses 10 mV of contrast at tt with 1.62 V at -40, 25 and 105 C (3.4 to 9.4 mV) and at ff with 1.62 V and 105 C (7.2 mV), and 0.5 mV/dB of slope at 10 of 18 points (0.29 to 0.49 mV/dB: tt with 1.98 V at -40 and 25 C, ss at 1.62 V when cold and at every 1.98 V point, ff at every 1.98 V point), because stage 1's tail ramp charges towards vdd and passes each level sooner at 1.98 V (doc/failures.rst, Log slope at tt with 1.98 V), and at ff with 1.98 V the slope also falls from 0.49 to 0.31 mV/dB between 105 and -40 C; three shorter ramps (same entry) lost the slope at 1.80 V too, and the slow edge set by the bias that this calls for has not been tried yet; the input stage puts 1.98002 V across the gate of a pfet whose source is at vdd at -10 dBm with 1.98 V, 0.02 mV over its own limit, after three changes (doc/failures.rst, Input stage stress at 1.98 V)
+- crossings: make crossings (doc/crossings.rst): over each process's supply and temperature box with its recorded codes, detect misses 10 mV of contrast at tt with 1.62 V at -40, 25 and 105 C (3.4 to 9.4 mV) and at ff with 1.62 V and 105 C (7.2 mV), and 0.5 mV/dB of slope at 10 of 18 points (0.29 to 0.49 mV/dB: tt with 1.98 V at -40 and 25 C, ss at 1.62 V when cold and at every 1.98 V point, ff at every 1.98 V point), because stage 1's tail ramp charges towards vdd and passes each level sooner at 1.98 V (doc/failures.rst, Log slope at tt with 1.98 V), and at ff with 1.98 V the slope also falls from 0.49 to 0.31 mV/dB between 105 and -40 C; three shorter ramps (same entry) lost the slope at 1.80 V too, and a trial of edges set by the bias with constant-gm tails missed at 10 of the 18 points and was not kept (doc/failures.rst, Quench edges from the bias and constant-gm tails, tried and not kept); rows function_1v62, log_slope_1v98, log_slope_slow_1v98 and log_slope_fast_m40 hold four of the points in CI; the input stage puts 1.98002 V across the gate of a pfet whose source is at vdd at -10 dBm with 1.98 V, 0.02 mV over its own limit, after three changes (doc/failures.rst, Input stage stress at 1.98 V)
 - review_d9: with both tails on, g2 - g1 is 0.19 per ns at ff_1v98_105 against 2 kappa = 0.2 per ns (coupled bench); stage 2's envelope shows no beat there and detect meets its rows; three recorded attempts (doc/failures.rst, Stage-2 growth margin at ff): 14 um and 13 um stage-2 pairs met the margin but compressed the log response so that make trim found less contrast at every corner, and a slower stage-1 ramp moved the contrast past the delay line
 
 ## Log response
@@ -135,7 +146,7 @@ pq_core is 154.3 um by 114.4 um (17,670 um2), without the lumped inductors. The 
 
 ## Sign-off run
 
-`signoff run signoff/pirquench.toml` (signoff 1.6c) ended with the verdict below. The run records no date, and its report.json has the SHA-256 1d4647f011837bbc.
+`signoff run signoff/pirquench.toml` (signoff 1.6c) ended with the verdict below. The run records no date, and its report.json has the SHA-256 5a86476d7aca182e.
 
 ```
 SIGNOFF OPEN pirquench
@@ -144,7 +155,7 @@ SIGNOFF OPEN pirquench
 Checks that did not pass: spec (open).
 Checks with nothing to judge (N/A in the run): logic, liberty, arcs, reference, rebuilt, goals.
 
-`signoff run signoff/core.toml` (signoff 1.6c) ended with the verdict below. The run records no date, and its report.json has the SHA-256 6712d43b66474f66.
+`signoff run signoff/core.toml` (signoff 1.6c) ended with the verdict below. The run records no date, and its report.json has the SHA-256 545b2038027f26f9.
 
 ```
 SIGNOFF PASS core
