@@ -1,5 +1,6 @@
 * pirquench agreement harness
 .include $ROOT/benches/radio.spi
+.include $ROOT/benches/step.spi
 
 * hold the quench until clk_start
 * This .param follows the one in radio.spi, and the later definition holds.

@@ -32,6 +32,8 @@ iac2 xana.out2n xana.out2p dc 0 ac {drive}
 xana vdd 0 rf_in ibias bias_en q1 q2 q1d settle t1c0 t1c1 t1c2 t2c0 t2c1 t2c2
 + dc0 dc1 dc2 dc3 det_out pq_analog
 
+.include $ROOT/benches/step.spi
+
 .control
 set num_threads=1
 option klu=0
@@ -67,7 +69,7 @@ set plate_high = -10
 foreach code 0 7
   alterparam code=$code
   reset
-  tran 20p 110n 80n 20p
+  tran $&tstep 110n 80n $&tstep
   foreach stage 1 2
     foreach unit 0 1 2
       let va = v(xana.xcore.x{$stage}_xb{$unit}_a)

@@ -37,6 +37,8 @@ iac2 xana.out2p xana.out2n dc 0 ac 1
 xana vdd 0 rf_in ibias bias_en q1 q2 q1d settle t1c0 t1c1 t1c2 t2c0 t2c1 t2c2
 + dc0 dc1 dc2 dc3 det_out pq_analog
 
+.include $ROOT/benches/step.spi
+
 .control
 set num_threads=1
 
@@ -70,7 +72,7 @@ foreach case 1 2 3
     alterparam on2=1
   end
   reset
-  tran 20p 150n 0 20p
+  tran $&tstep 150n 0 $&tstep
   let d1 = v(xana.out1p)-v(xana.out1n)
   let d2 = v(xana.out2p)-v(xana.out2n)
   meas tran amp1 max d1 from=130n to=150n

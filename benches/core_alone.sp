@@ -43,10 +43,12 @@ vt2c2 t2c2 0 {vdd*(floor(tank2_code/4)-2*floor(tank2_code/8))}
 xcore vdd 0 out1p out1n out2p out2n q1 q2 ib1 ib2 bias_off
 + t1c0 t1c1 t1c2 t2c0 t2c1 t2c2 pq_core
 
+.include $ROOT/benches/step.spi
+
 .control
 set num_threads=1
 save out1p out1n out2p out2n vdd#branch
-tran 20p 150n 0 20p
+tran $&tstep 150n 0 $&tstep
 let d1 = v(out1p)-v(out1n)
 let d2 = v(out2p)-v(out2n)
 meas tran amp1 max d1 from=130n to=150n

@@ -41,7 +41,8 @@ xsolo vdd 0 rf_in2 ibias2 bias_en q1solo q2solo q1dsolo settle t1c0 t1c1 t1c2 t2
 + dc0 dc1 dc2 dc3 det_out2 pq_analog
 
 .save v(q1) v(q2) v(q1solo) v(xana.out1p) v(xana.out1n) v(xana.out2p) v(xana.out2n) v(xsolo.out1p) v(xsolo.out1n)
-.tran 20p 280n 0 20p
+.include $ROOT/benches/step.spi
+.tran {tstep} 280n 0 {tstep}
 
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 * pirquench detect bench
 .param tswitch1=0.97u tswitch2=1.47u
 .include $ROOT/benches/detect.spi
-.tran 20p 1.98u 0 20p
+.include $ROOT/benches/step.spi
+.tran {tstep_level} 1.98u 0 {tstep_level}
 
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 * pirquench detect bench, -60 and -40 dBm only
 .param tswitch1=0.47u tswitch2=0.97u
 .include $ROOT/benches/detect.spi
-.tran 20p 1.48u 0 20p
+.include $ROOT/benches/step.spi
+.tran {tstep_level} 1.48u 0 {tstep_level}
 
 .control
 set num_threads=1

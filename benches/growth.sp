@@ -104,7 +104,8 @@ xa15 q1_15 q1d15 0 0 vdd vdd q2_15 sky130_fd_sc_hd__and2_1
 cq15 q2_15 0 100f
 
 .save v(q1) v(xana.out1p) v(xana.out1n) v(q2trim) v(q2_0) v(q2_1) v(q2_2) v(q2_3) v(q2_4) v(q2_5) v(q2_6) v(q2_7) v(q2_8) v(q2_9) v(q2_10) v(q2_11) v(q2_12) v(q2_13) v(q2_14) v(q2_15)
-.tran 20p 280n 0 20p
+.include $ROOT/benches/step.spi
+.tran {tstep} 280n 0 {tstep}
 
 .control
 set num_threads=1

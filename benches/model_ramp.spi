@@ -20,6 +20,7 @@ xq2 q1 q1d 0 0 vdd vdd q2 sky130_fd_sc_hd__and2_1
 
 * set the trim codes
 .include $ROOT/benches/code_pins.spi
+.include $ROOT/benches/step.spi
 
 * bias and both stages on their own tanks
 * The transformer is left out, so each inductor pair carries its own stage's

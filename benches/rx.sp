@@ -11,7 +11,8 @@ brf carrier 0 v={emf*sin(2*3.14159265358979*2.44e9*time)}
 rsource carrier rf_in 50
 
 .save v(en) v(det_out) v(xdut.xanalog.det_raw) v(xdut.xanalog.out1p) v(xdut.xanalog.out1n) v(xdut.xanalog.out2p) v(xdut.xanalog.out2n) v(xdut.q1) i(vdd)
-.tran 20p {tstop} 0 20p
+.include $ROOT/benches/step.spi
+.tran {tstep} {tstop} 0 {tstep}
 
 .control
 set num_threads=1

@@ -17,7 +17,8 @@ brf carrier 0 v={emf*sin(2*3.14159265358979*2.44e9*time)}
 .param tstop={measure_start + measured_periods*100n + 10n}
 
 .save v(xdut.xanalog.det_raw) v(xdut.q1)
-.tran 20p {tstop} 0 20p
+.include $ROOT/benches/step.spi
+.tran {tstep_level} {tstop} 0 {tstep_level}
 
 .control
 set num_threads=1

@@ -25,7 +25,8 @@ xana vdd 0 rf_in ibias bias_en q1 q2 q1d settle t1c0 t1c1 t1c2 t2c0 t2c1 t2c2
 + dc0 dc1 dc2 dc3 det_out pq_analog
 
 .save v(vdd) v(q1) v(q2) @m.xana.xbias.xp2.msky130_fd_pr__pfet_01v8[id] @m.xana.xbias.xp3.msky130_fd_pr__pfet_01v8[id] l.xana.lt1p#branch l.xana.lt1n#branch l.xana.lt2p#branch l.xana.lt2n#branch
-.tran 20p 420n 0 20p
+.include $ROOT/benches/step.spi
+.tran {tstep} 420n 0 {tstep}
 
 .control
 set num_threads=1

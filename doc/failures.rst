@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry gives what failed, why, and what was changed. Figures are from the
-schematic at tt_1v80_25 unless a corner is named.
+schematic at tt_1v80_25 unless a corner is named. Every transient with an
+oscillating tank in the entries before Time step of the tank transients ran
+with a 20 ps largest step, which overstates the log response (that entry).
 
 Stage pair below critical gm
 ----------------------------
@@ -550,3 +552,78 @@ and proportional to absolute temperature, a larger reference mirror for
 its matching, a tank rule for a near tie that the detect sweep supports
 (here the code above the carrier was the better one), and a stage-2 swing
 limited by the supply headroom at every point rather than by its tail.
+
+Time step of the tank transients
+--------------------------------
+Every transient with an oscillating tank ran with a largest step of 20 ps,
+about 20 points a carrier cycle. Trapezoidal integration lowers an LC tank's
+frequency by about (w h)^2 / 12, 0.8 % or 19 MHz at that step, and the tanks
+sit up to 26 MHz above the carrier at the recorded codes, so they answered
+the carrier as if they sat closer to it. No bench checked its step. The
+detect bench at tt_1v80_25 (recorded codes, extracted core, both noise
+sources) gave these five-period means of det_raw at four steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Carrier off (V)
+     - -60 dBm (V)
+     - -40 dBm (V)
+     - Contrast (mV)
+     - Slope (mV/dB)
+     - ngspice time (s)
+   * - 20 ps
+     - 1.22768
+     - 1.24927
+     - 1.26088
+     - 21.59
+     - 0.581
+     - 178
+   * - 8 ps
+     - 1.22909
+     - 1.24574
+     - 1.25467
+     - 16.65
+     - 0.447
+     - 399
+   * - 4 ps
+     - 1.22922
+     - 1.24544
+     - 1.25402
+     - 16.21
+     - 0.429
+     - 761
+   * - 2 ps
+     - 1.22925
+     - 1.24536
+     - 1.25388
+     - 16.11
+     - 0.426
+     - 1447
+
+Halving 8 ps moved single period means by up to 0.66 mV. The -40 dBm level
+moved by that much in every period, because the carrier is locked to the
+quench clock and each on-phase starts at the same carrier phase. Halving 4
+ps moved the period means by at most 0.15 mV, under a sixtieth of the 10 mV
+that the slope's limit asks over the 20 dB step, and the slope by 0.003
+mV/dB. The detect, detect_short, detect_slope and sensitivity decks now run
+at 4 ps (benches/step.spi). The other benches with a tank run at 8 ps, where
+halving the step moved each figure by well under a tenth of its margin
+(tt_1v80_25 unless named): rx's wake-up by 0.2 ns and its power by under
+0.01 %, the core bench's amplitudes by 1.1 mV and core_alone's by 3.9 mV,
+growth's tau1 by 0.6 ps and its stage-1 gains by 0.01 dB, coupled's growth
+rates by 0.003 per ns, bank's largest device voltage by 0.4 mV
+(ff_1v98_105), tail_edge's mirror figures by 0.3 percentage points
+(ff_1v98_105 at 1.62 V), the model's sensitivity by 0.05 dB and
+model_agreement by 2.4 percentage points (75.1 % at 8 ps, 77.6 % at 4 ps).
+The detector bench has no tank, and its burst rises moved by 0.01 mV between
+its own step and 2 ps, so it keeps its step. The powerdown bench leaves its
+step to the error control, and its figure is a leakage current long after
+the last quench.
+
+At 4 ps the contrast at tt falls from 21.6 to 16.2 mV and the log slope from
+0.58 to 0.43 mV/dB, so log_slope misses at tt as well. The cost of the detect
+benches roughly quadruples. KLU, 7 to 13 % quicker than the sparse solver on a
+0.5 us detect run at 8 ps, now solves the radio benches.
+

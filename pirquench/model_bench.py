@@ -198,7 +198,7 @@ def read_ac(folder, log, vdd):
 def ramp_control():
     return "\n".join([
         "save v(q1) v(q2) v(out1p) v(out1n) v(out2p) v(out2n) i(lt1p) i(lt1n) i(lt2p) i(lt2n)",
-        f"tran 20p {RAMP_STOP_S * 1e9:g}n 0 20p",
+        f"tran $&tstep {RAMP_STOP_S * 1e9:g}n 0 $&tstep",
         "let tail1 = i(lt1p) + i(lt1n)",
         "let tail2 = i(lt2p) + i(lt2n)",
         "let stage1 = v(out1p) - v(out1n)",

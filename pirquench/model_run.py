@@ -283,7 +283,7 @@ def run_agree(settings):
     recorded = recorded_codes(settings["corner_index"])
 
     # run the receiver on transistors
-    control = "\n".join([f"tran 20p {AGREE_STOP_S * 1e9:g}n 0 20p",
+    control = "\n".join([f"tran $&tstep {AGREE_STOP_S * 1e9:g}n 0 $&tstep",
                          "wrdata agree.txt v(xdut.xanalog.det_raw) v(xdut.q1)"])
     blocks.run_deck("agree", blocks.compose(
         "pirquench agreement, receiver on transistors", "agree.spi", settings["header"],
