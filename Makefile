@@ -91,7 +91,7 @@ crossings: build
 	@status=0; \
 	echo "crossings: signoff run crossings/pirquench_crossings.toml, about 15 minutes on 8 cores"; \
 	signoff run crossings/pirquench_crossings.toml || status=1; \
-	echo "crossings: signoff run crossings/pirquench_box.toml, 18 detect runs, about 30 minutes on 8 cores"; \
+	echo "crossings: signoff run crossings/pirquench_box.toml, 18 detect runs, about 35 minutes on 8 cores"; \
 	signoff run crossings/pirquench_box.toml || status=1; \
 	exit $$status
 

@@ -5,11 +5,12 @@ The architecture was reviewed before any circuit was drawn, by reading it
 against the specification and working failing cases through it in numbers. A
 second reading of the architecture added the cases C1 to C4, a review of the
 first cut by running it added D1 to D13, and a review of the drawn core added
-E1 to E9. Each row gives the failing case, its severity, the fix taken, the
+E1 to E10. Each row gives the failing case, its severity, the fix taken, the
 bench or test that covers it, and its status.
-Figures name their bench and corner. They come from `signoff sim` runs of the
-committed design at the recorded codes, with pq_core extracted, unless a row
-says otherwise.
+Figures name their bench and corner. They come from `signoff sim` runs of
+the committed design at the recorded codes, with pq_core extracted and the
+tank transients at their converged steps (8 ps, and 4 ps in the detect
+benches), unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +30,9 @@ says otherwise.
        2 mA, amplitudes budgeted on the loaded Rp.
      - core bench (tails held on, amplitude beside (4/pi) I Rp_eff);
        detect.swing_mv (stage_swing row).
-     - met. core at tt: stage 1 843 mV against 833 mV, stage 2 1119 mV
-       against 1034 mV. stage_swing at ss_1v62_m40: 711 mV (CI run of
-       2b5a102, extracted core).
+     - met. core at tt: stage 1 1074 mV against 1040 mV, stage 2 1116 mV
+       against 1073 mV. stage_swing at ss_1v62_m40: 849 mV (sign-off run of
+       85963d0, extracted core).
    * - R2
      - A source follower rises by less than the per-side amplitude, so the
        first slope estimate was 0.3 mV/dB.
@@ -39,8 +40,9 @@ says otherwise.
      - Stage 2 near 1.1 V differential, follower sized for peak following.
      - detector bench (0.1 to 0.5 V a side); detect.slope_mv_db (log_slope).
      - detector at tt (schematic): 351 mV burst rise at 0.5 V a side.
-       log_slope at the trimmed codes: 0.58, 0.45 and 0.49 mV/dB at tt, ss
-       and ff (CI run of 2b5a102, extracted core), unmet at ss and ff (E2).
+       log_slope at the recorded codes: 0.43, 0.41 and 0.38 mV/dB at tt, ss
+       and ff (sign-off run of 85963d0, extracted core), unmet at every
+       corner (E2).
    * - R3
      - Two regenerating tanks with strong coupling split into beating modes,
        and the log response turns into steps.
@@ -48,8 +50,8 @@ says otherwise.
      - Stage 2 grows faster than stage 1 (0.5 and 0.25 per ns), coupling
        k = 0.013.
      - coupled bench (growth rates after t_d, smallest envelope after t_d).
-     - met: growth of stage 1 and stage 2 after t_d 0.30 and 0.60 per ns at
-       tt, 0.35 and 0.64 at ss, 0.26 and 0.45 at ff, and the smallest stage-2
+     - met: growth of stage 1 and stage 2 after t_d 0.33 and 0.60 per ns at
+       tt, 0.34 and 0.67 at ss, 0.27 and 0.46 at ff, and the smallest stage-2
        envelope after t_d is 1.00, 1.02 and 1.02 times its value at t_d (no
        null; coupled bench, extracted core, recorded codes). See D9 for the
        margin at ff.
@@ -63,14 +65,14 @@ says otherwise.
      - growth bench (tau1 and gain at every code's t_d); make trim's
        transistor sweep of contrast and slope over all 16 codes.
      - Re-derived on the model (make model, doc/model.rst). The model's stage
-       1 gains 0.0, 1.7 and 3.3 dB by the recorded t_d at tt, ss and ff, and
+       1 gains 0.0, 1.7 and 3.4 dB by the recorded t_d at tt, ss and ff, and
        the 14 to 29.5 dB window lies at no code of the line at any corner.
        The slope bar binds first: stage 1 under a -40 dBm carrier reaches half
-       its swing 20.9, 23.8 and 20.2 ns after q1 rises, and the model's slope
-       falls below 0.5 mV/dB once t_d comes within 10 to 12 ns of that (codes
+       its swing 20.4, 23.9 and 20.4 ns after q1 rises, and the model's slope
+       falls below 0.5 mV/dB once t_d comes within 10 to 11 ns of that (codes
        8, 12 and 9). The receiver therefore works as stage 2's own
        regeneration of the tank-1 envelope, with stage 1 as a slow filter,
-       not in R4's window. The model's own best code is 3, 9 and 0; at ff
+       not in R4's window. The model's own best code is 5, 9 and 0; at ff
        code 0 is the short end of the line, so make trim fails there (listed
        under trim).
    * - R5
@@ -82,9 +84,9 @@ says otherwise.
      - tests/test_measure.py (period mean of a pulse train at every start
        phase); agree bench.
      - period mean tested; agree bench built (pirquench/model_run.py, tests in
-       tests/test_model.py). Unmet: 39.2 % at tt, from the rise between -60
-       and -50 dBm (13.9 mV on the model against 9.9 mV); the rise at -50 dBm
-       over the stopped level is within 14.4 % (doc/failures.rst, Model
+       tests/test_model.py). Unmet: 75.1 % at tt, from the rise between -60
+       and -50 dBm (13.5 mV on the model against 7.7 mV); the rise at -50 dBm
+       over the stopped level is within 11.7 % (doc/failures.rst, Model
        agreement); listed.
    * - R6
      - Wake-up at the slow corner read 0.12 us early from a short run and one
@@ -95,9 +97,9 @@ says otherwise.
        an interpolated band crossing, final value extrapolated.
      - tests/test_measure.py (tau 494 ns from 0.36 us reads 1.84 us within
        10 ns); rx bench (wakeup_time).
-     - unit test passes. rx: 1.61, 1.90 and 1.43 us at tt, ss and ff.
-       make wakeup-phases ran on the first cut's schematic only (1.894 to
-       1.952 us at ss) and was not rerun on the extracted core.
+     - unit test passes. rx: 1.55, 1.81 and 1.34 us at tt, ss and ff
+       (sign-off run of 85963d0). make wakeup-phases has not been run on the
+       extracted core at the present step.
    * - R7
      - The delay deck read only the committed code, so mismatch could never
        move delay_span.
@@ -128,11 +130,10 @@ says otherwise.
        present.
      - coupled bench with stage 2 held off at ff_1v98_105 and at 1.62 V.
      - Open (listed). With stage 2 held off, stage 1 reaches 400 mV after
-       22.5, 26.2 and 24.5 ns at tt, ss and ff and after 29.4 ns at ff with
-       1.62 V and 105 C (coupled bench), against 20 ns. Three attempts
-       (doc/failures.rst, Stage 1 alone within 20 ns) came to 21.5 ns at
-       best, each by taking stage 1 off the slow growth that the phase
-       window needs.
+       22.3, 26.1 and 24.5 ns at tt, ss and ff and after 29.3 ns at ff with
+       1.62 V and 105 C (coupled bench), against 20 ns. Three attempts at
+       the earlier 20 ps step (doc/failures.rst, Stage 1 alone within 20 ns)
+       each took stage 1 off the slow growth that the phase window needs.
    * - R10
      - The carrier-off level rested on the source's noise alone, about 10 dB
        quieter than the receiver, so contrast read high.
@@ -167,7 +168,7 @@ says otherwise.
        and random carrier phase; the kick in the model's sensitivity.
      - detect bench with mismatch samples; model bench.
      - In the model: stage 2's offset from 40 pair devices with the kit's
-       mismatch (5.8, 6.2 and 5.3 mV at tt, ss and ff) rings 32, 53 and 16 uV
+       mismatch (5.8, 6.2 and 5.3 mV at tt, ss and ff) rings 35, 45 and 8 uV
        into tank 2 on its tail edge, at a carrier phase drawn for each period
        (make model). The transistor benches still lock the carrier to the
        quench clock except the agree bench (design review E3).
@@ -218,9 +219,9 @@ isolate a cause. No specification limit was eased.
        diode leg, tails at a ratio of 180 and an 11 um stage-1 pair (fourth
        attempt in doc/failures.rst). Stage 1 is 1.95, 2.07 and 1.70 times
        critical at tt, ss and ff (CI) and at least 1.61 at the hot
-       crossings, stage 2 at least 1.77. The tail is 1.77 mA at tt against 1.80 mA from
-       the ratio and within 9 % at the three corners, but 15 % low (1.54 mA)
-       at ff with 1.62 V and 105 C. It is listed.
+       crossings, stage 2 at least 1.77. The tail is 1.77 mA at tt against
+       1.80 mA from the ratio and within 9 % at the three corners, but 15 %
+       low (1.54 mA) at ff with 1.62 V and 105 C. It is listed.
    * - D2
      - t_d follows vdd: 9.18 / 9.91 / 11.09 ns at 1.62 / 1.80 / 1.98 V, and
        detect at tt with 1.98 V reads 0.237 mV/dB.
@@ -228,8 +229,8 @@ isolate a cause. No specification limit was eased.
      - See D11.
      - delay bench (delay_supply_pull); crossings (detect at tt, 1.98 V).
      - t_d fixed: the pull is at most 0.50, 0.66 and 0.69 half steps at tt,
-       ss and ff over 20 samples (CI run of 2b5a102). detect at tt with
-       1.98 V still reads 0.36 mV/dB (make crossings), although t_d no
+       ss and ff over 20 samples (sign-off run of 85963d0). detect at tt
+       with 1.98 V still reads 0.19 mV/dB (make crossings), although t_d no
        longer moves; listed under crossings.
    * - D3
      - In power-down 10 uA flows into ibias: 10.02 uA from all pins at ff.
@@ -250,8 +251,8 @@ isolate a cause. No specification limit was eased.
        t_d printed.
      - noise bench; tests/test_noise_source.py; growth bench (gain_trim_db).
      - Fixed. At tt the input is 3.37 nV/sqrt(Hz) and tank 2 6.93
-       pA/sqrt(Hz) (make trim). Stage 1's gain at the recorded t_d is -0.3,
-       3.3 and 4.5 dB at tt, ss and ff (growth bench), so stage 2's noise
+       pA/sqrt(Hz) (make trim). Stage 1's gain at the recorded t_d is 0.2,
+       4.6 and 4.8 dB at tt, ss and ff (growth bench), so stage 2's noise
        matters (doc/failures.rst).
    * - D5
      - Off bank plates ride to vdd + 0.36 V, 2.34 V across a switch at ff,
@@ -262,11 +263,12 @@ isolate a cause. No specification limit was eased.
        spines kept short.
      - bank bench at ff_1v98_105, and at the corners and crossings.
      - Fixed, with one residue. On-state unit Q is 39 to 51 at ff, 36 to 43
-       at tt and 32 to 44 at ss (extracted core), against 30. The lowest
-       plate is -37 mV at ff. The largest voltage across a bank device is
-       2.017 V at 1.98 V, 37 mV over vdd, because a plate dips below vss.
-       Three attempts came to 2.0153 V at best (doc/failures.rst, Bank
-       device stress at 1.98 V). It is listed.
+       at tt and 31 to 44 at ss (extracted core), against 30. The lowest
+       plate is -34 mV at ff and -43 mV at tt. The largest voltage across a
+       bank device is 2.014 V at 1.98 V, 34 mV over vdd, because a plate
+       dips below vss. Three attempts at the earlier 20 ps step
+       (doc/failures.rst, Bank device stress at 1.98 V) were not kept. It is
+       listed.
    * - D6
      - make trim chose the edge of its window at ss and ff.
      - medium
@@ -283,9 +285,9 @@ isolate a cause. No specification limit was eased.
      - detect_short bench; tests/test_trim_choice.py.
      - Met. A finer delay line (steps of 0.60, 0.73 and 0.48 ns at tt, ss
        and ff) lets make trim take codes 5, 11 and 5, and the samples give
-       20.4, 14.7 and 14.7 mV at tt and 35.0, 30.0 and 36.9 mV at ss (CI
-       run of 2b5a102). Before it, the worst sample was 9.98 mV at ss; the four
-       attempts are in doc/failures.rst (Contrast under mismatch).
+       14.9, 13.7 and 13.6 mV at tt and 29.5, 24.1 and 29.7 mV at ss
+       (sign-off run of 85963d0). The four attempts before it are in
+       doc/failures.rst (Contrast under mismatch).
    * - D8
      - On a loaded machine every rx and detect run hit its 30-minute limit.
      - medium
@@ -299,11 +301,11 @@ isolate a cause. No specification limit was eased.
      - g2 - g1 at least 2 kappa, or stage 1 on its slow edge until stage 2
        saturates.
      - coupled bench.
-     - Open (listed), 3 % short at ff. g2 - g1 is 0.30, 0.29 and 0.19 per
+     - Open (listed), 3 % short at ff. g2 - g1 is 0.27, 0.33 and 0.19 per
        ns at tt, ss and ff at the recorded codes against 2 kappa = 0.2 per
        ns (coupled bench, extracted core). Stage 2's envelope never falls
-       below its t_d level at any corner, and detect meets its rows. Three
-       attempts met the margin but cost contrast at every corner or moved
+       below its t_d level at any corner. Three attempts at the earlier
+       20 ps step met the margin but cost contrast at every corner or moved
        it past the line (doc/failures.rst, Stage-2 growth margin at ff).
    * - D10
      - An R C delay moves 1.22 and 0.81 times with the passives while
@@ -317,8 +319,8 @@ isolate a cause. No specification limit was eased.
      - The line now steps 0.60, 0.73 and 0.48 ns at tt, ss and ff and
        reaches 13.9, 16.1 and 12.4 ns (delay bench). The recorded delays
        are 7.97, 13.30 and 7.63 ns with 5, 4 and 5 codes to spare in every
-       mismatch sample. They lie where stage 1 has grown by only -0.3, 3.3
-       and 4.5 dB (growth bench), so the growth bench's 14 to 29.5 dB window
+       mismatch sample. They lie where stage 1 has grown by only 0.2, 4.6
+       and 4.8 dB (growth bench), so the growth bench's 14 to 29.5 dB window
        of R4 now lies past the line's end at ss and covers only codes 14 to
        15 at tt and 15 at ff. Re-deriving that window is left to the model
        (listed under model).
@@ -345,8 +347,8 @@ isolate a cause. No specification limit was eased.
      - 90-minute limits; a short detect deck for mismatch; faults aimed at
        short benches; the extracted core simulated with its fingers merged.
      - CI run; the README's cost table.
-     - A detect run on the extracted core fell from 11 to 15 CPU minutes to
-       about 5 with the fingers merged. The README gives the CPU of every
+     - Merging the extracted fingers cut a receiver transient to about a
+       third of its time. The README gives the CPU of every
        bench.
 
 Review of the drawn core
@@ -356,7 +358,7 @@ The drawn and extracted core was reviewed by running it: the clean-clone CI,
 detect at the supply and temperature ends of each process corner with that
 corner's codes, and a carrier whose phase walks against the quench. That
 review found E1 to E5, and a reading of its fixes found E6 to E9. The status
-column gives the state of this design (main at 550eab5) and names its run.
+column gives the state of this design (85963d0) and names its run.
 
 .. list-table::
    :header-rows: 1
@@ -379,9 +381,10 @@ column gives the state of this design (main at 550eab5) and names its run.
        through the window held over temperature or followed by t_d; stage
        2 alike; chosen on the model at every point of the box.
      - make crossings (box); rows on short decks at the failing points.
-     - Open. The box run misses contrast at 4 and slope at 10 of 18 points
+     - Open. The box run misses contrast at 4 and slope at 12 of 18 points,
+       and stage 1 swings only 299 mV at ss with 1.62 V and 105 C
        (doc/crossings.rst). A trial with the edges as steered bias currents
-       and constant-gm tails missed at 10 points and was not kept: stage
+       and constant-gm tails, at the earlier 20 ps step, was not kept: stage
        1's tail is off at t_d, and the contrast follows stage 2's growth
        and swing rather than the edge (doc/failures.rst, Quench edges from
        the bias and constant-gm tails, tried and not kept). Rows
@@ -396,10 +399,9 @@ column gives the state of this design (main at 550eab5) and names its run.
        reaches 0.6 mV/dB half a step later and at the supply and
        temperature ends of the corner.
      - make trim; log_slope at the corners and crossings.
-     - Open. With the breakpoint-free noise sources the slope reads 0.58,
-       0.45 and 0.49 mV/dB at tt, ss and ff (CI run of 2b5a102), against
-       0.79, 0.52 and 0.52 with the trrandom sources; ss and ff stand in
-       signoff/pending.
+     - Open. The slope reads 0.43, 0.41 and 0.38 mV/dB at tt, ss and ff
+       (sign-off run of 85963d0) and stands in signoff/pending at every
+       corner.
    * - E3
      - The carrier is locked to the quench clock, so every quench starts
        at one carrier phase and stage 2's start kick adds at one angle.
@@ -422,8 +424,8 @@ column gives the state of this design (main at 550eab5) and names its run.
        and 1.98 V at -40, 25 and 105 C) with that process's codes, outside
        CI.
      - make crossings (crossings/pirquench_box.toml); doc/crossings.rst.
-     - Fixed for the check. The run on 550eab5 is recorded; the points it
-       misses belong to E1.
+     - Fixed for the check. The run on the benches of 85963d0 is recorded;
+       the points it misses belong to E1.
    * - E6
      - A slow edge on the tail mirror's gate fed from the 10 uA diode
        starves it (0.36 pC needed, 0.08 pC delivered by t_d).
@@ -455,11 +457,11 @@ column gives the state of this design (main at 550eab5) and names its run.
      - A tail reference that holds gm times Rp_eff over temperature, or
        t_d that follows stage 1's growth; the model chooses.
      - coupled bench at -40, 25 and 105 C; delay deck at -40 and 105 C.
-     - Open. The box run reads 0.49, 0.37 and 0.31 mV/dB there. In the
-       trial of E1, tails proportional to absolute temperature held stage
-       2's growth at ff and 1.98 V to 0.588, 0.594 and 0.545 per ns at -40,
-       25 and 105 C (0.720, 0.611 and 0.414 on this design, coupled bench),
-       but the saturated swing then fell when cold and the cold points lost
+     - Open. The box run reads 0.38, 0.17 and 0.06 mV/dB there, and stage
+       2 grows at 0.460, 0.621 and 0.734 per ns at 105, 25 and -40 C
+       (coupled bench). In the trial of E1, at the earlier 20 ps step, tails
+       proportional to absolute temperature flattened that growth, but the
+       saturated swing then fell when cold and the cold points lost
        contrast. No coupled or delay row at -40 and 105 C exists yet.
    * - E9
      - The CPU cap must keep CI within 30 minutes on 8 cores and within
@@ -468,10 +470,14 @@ column gives the state of this design (main at 550eab5) and names its run.
      - CI within 30 minutes on a quiet 8-core clean clone and under 150
        CPU-minutes of runs, from cheaper decks and no duplicated runs.
      - The README's cost table; a clean-clone run.
-     - The noise sources no longer set breakpoints, which removed a
-       quarter of the detect benches' time points. The clean-clone runs of
-       2b5a102, dbef0b6 and a69f275 took 25.2, 26.0 and 29.4 minutes with
-       about 148, 147 and 171 CPU-minutes of runs: inside 30 minutes, and
-       around the CPU bar. With the slope deck and the tail edge bench the
-       clean-clone run of 4931acc took 24.7 minutes and 158 CPU-minutes,
-       over the bar. Open.
+     - The noise sources set no breakpoints, and the radio benches solve
+       with KLU. With the tank transients at their converged steps (E10) the
+       sign-off run of 85963d0 took 33.8 minutes and 207 CPU-minutes on a
+       clean clone, over both bars. Open.
+   * - E10
+     - Tank transients ran at 20 ps, lowering tank frequency 0.8 %; detect
+       at tt read 0.58 mV/dB, 0.43 at 4 ps.
+     - high
+     - 4 ps for detect benches, 8 ps elsewhere, each checked by halving.
+     - benches/step.spi
+     - Fixed; log_slope unmet everywhere.

@@ -623,7 +623,12 @@ step to the error control, and its figure is a leakage current long after
 the last quench.
 
 At 4 ps the contrast at tt falls from 21.6 to 16.2 mV and the log slope from
-0.58 to 0.43 mV/dB, so log_slope misses at tt as well. The cost of the detect
+0.58 to 0.43 mV/dB, so log_slope misses at tt as well. The whole sign-off run
+at the new steps (make test on a clean clone at 85963d0) reads log_slope at
+0.429, 0.410 and 0.384 mV/dB at tt, ss and ff, and log_slope_1v98, met at
+20 ps, at 0.316 mV/dB. Over the supply and temperature box the slope misses
+at 12 of 18 points, and at ss with 1.62 V and 105 C stage 1 swings only 299
+mV in one -60 dBm on-phase (doc/crossings.rst). The cost of the detect
 benches roughly quadruples. KLU, 7 to 13 % quicker than the sparse solver on a
 0.5 us detect run at 8 ps, now solves the radio benches.
 

@@ -40,8 +40,8 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?")
 LEVELS = ("level_off_v", "level_60_v", "level_40_v")
+DETECT_FIGURES = LEVELS + ("contrast_mv", "slope_mv_db")
 RESPONSE_COLUMNS = ["power_dbm", "level_v", "snr_db"]
-SWEEP_COLUMNS = ["delay_code", "delay_ns", "contrast_mv", "slope_mv_db", "swing_mv"]
 MODEL_COLUMNS = ["delay_code", "delay_ns", "gain1_db", "contrast_mv", "slope_mv_db", "sensitivity_dbm"]
 CODE_COLUMNS = ["corner", "tank1_code", "tank2_code", "delay_code", "best_delay_ns"]
 SNR_DB = 10.0
@@ -273,13 +273,13 @@ def run_folder(spec, bench, corner):
 
 
 def read_levels(path):
-    """Detector levels that the detect bench's post script printed."""
+    """Detector levels, contrast and slope that the detect bench's post script printed."""
     if not os.path.isfile(path):
         raise DatasheetError(f"{path} is missing")
     with open(path, encoding="utf-8") as handle:
         printed = re.findall(r"^(\w+) = (\S+)\s*$", handle.read(), re.M)
     levels = {}
-    for name in LEVELS:
+    for name in DETECT_FIGURES:
         texts = [text for key, text in printed if key == name]
         if len(texts) != 1:
             raise DatasheetError(f"{path}: {name} printed {len(texts)} times, not once")
@@ -536,7 +536,7 @@ def gather(root):
         data["levels"][corner] = read_levels(os.path.join(folder, "post.log"))
 
     # Read the trim
-    print("datasheet: reading trim/codes.csv and the sweeps", flush=True)
+    print("datasheet: reading trim/codes.csv and the model's sweeps", flush=True)
     codes = read_csv(os.path.join(root, "trim/codes.csv"), CODE_COLUMNS)
     if set(codes) != set(corners):
         raise DatasheetError(f"trim/codes.csv covers {sorted(codes)}, the run {sorted(corners)}")
@@ -549,11 +549,10 @@ def gather(root):
         code = codes[corner]["delay_code"]
         folder = run_folder(spec, "model", corner)
         model = read_csv(os.path.join(folder, "model_sweep.csv"), MODEL_COLUMNS)
-        sweep = read_csv(os.path.join(root, f"trim/sweep_{corner}.csv"), SWEEP_COLUMNS)
-        if int(code) not in model or int(code) not in sweep:
+        if int(code) not in model:
             raise DatasheetError(f"delay code {int(code)} at {corner} is missing from the run's "
-                                 f"model_sweep.csv or from trim/sweep_{corner}.csv")
-        data["trim"][corner] = (model[int(code)], sweep[int(code)])
+                                 "model_sweep.csv")
+        data["trim"][corner] = (model[int(code)], data["levels"][corner])
 
     # Read the design's own open items
     data["pending_rows"] = pending_rows(read_text(root, "signoff/pending"))
@@ -650,8 +649,10 @@ def render(data):
         "",
         "The trim writes trim/codes.csv and the generated trim/codes.spice, with the sweeps in "
         "trim/model_CORNER.csv and trim/sweep_CORNER.csv. Every row of the sign-off run is taken at "
-        "these codes. Contrast and slope below are those of the last detect sweep at the recorded "
-        "code, and the model sensitivity is the sign-off run's.",
+        "these codes. The recorded codes are those of an earlier transistor trim, whose detect sweep "
+        "ran at a time step that had not converged and overstated the log response, so its figures "
+        "are not given. Contrast, slope and model sensitivity below are the sign-off run's, at the "
+        "recorded codes.",
         "",
         "| Corner | Tank 1 code | Tank 2 code | Delay code | t_d (ns) | Model sensitivity (dBm, "
         ".noise estimate) | -60 dBm contrast (mV) | Log slope (mV/dB) |",
@@ -659,17 +660,17 @@ def render(data):
     ]
     for corner in corners:
         codes = data["codes"][corner]
-        model, sweep = data["trim"][corner]
+        model, detect = data["trim"][corner]
         out.append(f"| {corner} | {codes['tank1_code']:.0f} | {codes['tank2_code']:.0f} | "
                    f"{codes['delay_code']:.0f} | {codes['best_delay_ns']:.2f} | "
-                   f"{model['sensitivity_dbm']:.1f} | {sweep['contrast_mv']:.1f} | "
-                   f"{sweep['slope_mv_db']:.2f} |")
+                   f"{model['sensitivity_dbm']:.1f} | {detect['contrast_mv']:.1f} | "
+                   f"{detect['slope_mv_db']:.2f} |")
     out += [
         "",
         "![Delay-code sweep](contrast_sweep.png)",
         "",
-        "The sweep plot was drawn by `scripts/trim.py --plot` from the model bench of the sign-off "
-        "run (lines) and the detect sweep of the last `make trim` that wrote its codes (points).",
+        "The sweep plot was drawn by `scripts/trim.py --plot` from the sign-off run's model bench "
+        "(lines) and its detect bench at the recorded code (points).",
         "",
         "## Results",
         "",

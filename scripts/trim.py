@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import csv
 import glob
 import os
 import subprocess
@@ -239,27 +238,26 @@ def plot_sweep(path, sweeps, models):
     figure.savefig(path, dpi=90)
 
 
-def read_transistor_sweep(path):
-    """Points of a committed trim/sweep_CORNER.csv."""
-    with open(path) as handle:
-        rows = [line for line in handle if not line.startswith("#")]
-    return {int(row["delay_code"]): {key: float(value) for key, value in row.items()}
-            for row in csv.DictReader(rows)}
-
-
 def plot_from_run(folder):
-    """Redraw the sweep plot from a run of the model bench and the committed transistor sweeps."""
-    sweeps = {corner: read_transistor_sweep(os.path.join(ROOT, "trim", f"sweep_{corner}.csv"))
-              for corner in codes.CORNERS}
-    models = {}
+    """Redraw the sweep plot from a sign-off run: the model's sweep and the detect bench at the recorded code."""
+    recorded = codes.read_codes(os.path.join(ROOT, "trim", "codes.csv"))
+    points, models = {}, {}
     for corner in codes.CORNERS:
-        found = glob.glob(os.path.join(folder, "spec", "model", corner + "*", "model_sweep.csv"))
-        if len(found) != 1:
-            print(f"trim: error: {folder} has {len(found)} model sweeps at {corner}", file=sys.stderr)
+        found = {bench: glob.glob(os.path.join(folder, "spec", bench, corner + "*", name))
+                 for bench, name in (("model", "model_sweep.csv"), ("detect", "detect.txt"))}
+        for bench, paths in found.items():
+            if len(paths) != 1:
+                print(f"trim: error: {folder} has {len(paths)} {bench} runs at {corner}", file=sys.stderr)
+                return 1
+        models[corner] = read_sweep(found["model"][0])
+        try:
+            figures = detect_post.figures(found["detect"][0], VDD[corner])
+        except MeasureError as error:
+            print(f"trim: error: {error}", file=sys.stderr)
             return 1
-        models[corner] = read_sweep(found[0])
-    plot_sweep(os.path.join(ROOT, "doc", "contrast_sweep.png"), sweeps, models)
-    print(f"trim: redrew doc/contrast_sweep.png from trim/sweep_*.csv and the model runs in {folder}")
+        points[corner] = {recorded[corner]["delay_code"]: figures}
+    plot_sweep(os.path.join(ROOT, "doc", "contrast_sweep.png"), points, models)
+    print(f"trim: redrew doc/contrast_sweep.png from the model and detect runs in {folder}")
     return 0
 
 
@@ -271,7 +269,7 @@ def main():
     parser.add_argument("--transistors", action="store_true",
                         help="choose the delay from the detect sweep alone, without the model")
     parser.add_argument("--plot", metavar="FOLDER",
-                        help="only redraw the sweep plot, with the model sweeps of a signoff run in FOLDER")
+                        help="only redraw the sweep plot from the model and detect runs of a signoff run in FOLDER")
     arguments = parser.parse_args()
     if arguments.plot:
         return plot_from_run(arguments.plot)

@@ -48,7 +48,6 @@ def project(root):
         copy(f"model_response_{short}.csv", root, f"{spec}/model/{corner}/model_response.csv")
         copy(f"detect_post_{short}.log", root, f"{spec}/detect/{corner}/post.log")
         copy("model_sweep.csv", root, f"{spec}/model/{corner}/model_sweep.csv")
-        copy("trim_sweep.csv", root, f"trim/sweep_{corner}.csv")
     for image in datasheet.IMAGES:
         os.makedirs(os.path.dirname(os.path.join(root, image)), exist_ok=True)
         with open(os.path.join(root, image), "wb") as handle:
@@ -255,7 +254,8 @@ def test_garbled_values_write_nothing(tmp_path):
     ("build/signoff/pirquench/report.json", '"name": "pirquench"', '"name": "core"'),
     ("build/signoff/pirquench/spec/model/ss_1v62_m40/model_response.csv", "# level_off_v=", "# level="),
     ("build/signoff/pirquench/spec/detect/ff_1v98_105/post.log", "level_40_v", "level_30_v"),
-    ("trim/codes.csv", "ss_1v62_m40,1,1,11", "ss_1v62_m40,1,1,8"),
+    ("trim/codes.csv", "ss_1v62_m40,1,1,11", "ss_1v62_m40,1,1,16"),
+    ("build/signoff/pirquench/spec/detect/tt_1v80_25/post.log", "slope_mv_db", "slope"),
     ("README.md", "## Ports", "## Pins"),
 ])
 def test_disagreeing_or_garbled_inputs_write_nothing(tmp_path, path, old, new):

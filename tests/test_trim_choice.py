@@ -76,3 +76,16 @@ def test_widen_refuses_a_sweep_with_a_gap():
     del sweep[1]
     with pytest.raises(trim.TrimError):
         trim.widen(sweep)
+
+
+def test_plot_from_a_run_without_detect_runs_fails(tmp_path):
+    picture = os.path.join(HERE, "..", "doc", "contrast_sweep.png")
+    with open(picture, "rb") as handle:
+        before = handle.read()
+    for corner in ("tt_1v80_25", "ss_1v62_m40", "ff_1v98_105"):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "model_sweep.csv").write_text(open(os.path.join(HERE, "cases", "model_sweep.csv")).read())
+    assert trim.plot_from_run(str(tmp_path)) == 1
+    with open(picture, "rb") as handle:
+        assert handle.read() == before
