@@ -318,8 +318,10 @@ isolate a cause. No specification limit was eased.
      - growth bench (window width in codes); delay_span.
      - The line now steps 0.60, 0.73 and 0.48 ns at tt, ss and ff and
        reaches 13.9, 16.1 and 12.4 ns (delay bench). The recorded delays
-       are 7.97, 13.30 and 7.63 ns with 5, 4 and 5 codes to spare in every
-       mismatch sample. They lie where stage 1 has grown by only 0.2, 4.6
+       are 7.97, 13.30 and 7.63 ns with 5, 4 and 5 codes to spare around
+       them in every mismatch sample, but the model's best delay at ff is
+       code 0, the short end of the line, so delay_span is unmet at ff
+       (listed). They lie where stage 1 has grown by only 0.2, 4.6
        and 4.8 dB (growth bench), so the growth bench's 14 to 29.5 dB window
        of R4 now lies past the line's end at ss and covers only codes 14 to
        15 at tt and 15 at ff. Re-deriving that window is left to the model

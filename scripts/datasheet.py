@@ -375,8 +375,12 @@ def core_size(readme):
     return found.groups()
 
 
-def summarise(row, values, worst_text, status, pending, corners):
-    """Figure, margin and status of one row for the results table."""
+def summarise(row, values, worst_text, status, pending, corners, listed=()):
+    """Figure, margin and status of one row for the results table.
+
+    A row that the run meets but that signoff/pending lists under its own name,
+    as an open item of the design, is written as unmet there.
+    """
     labels = short_names(list(corners))
     if values:
         pick = worst(row, values)
@@ -408,7 +412,9 @@ def summarise(row, values, worst_text, status, pending, corners):
         figure, margin_text = "none", "none"
     if row.figure.rpartition(".")[2].startswith("sensitivity") and values:
         figure += ", .noise estimate"
-    if status.startswith("met"):
+    if status.startswith("met") and row.name in listed:
+        word = f"unmet (signoff/pending, {row.name})"
+    elif status.startswith("met"):
         word = "met"
     elif status.startswith("missed"):
         word = "unmet"
@@ -423,12 +429,12 @@ def summarise(row, values, worst_text, status, pending, corners):
     return figure, margin_text, word
 
 
-def results_table(rows, values, table, pending, corners):
+def results_table(rows, values, table, pending, corners, listed=()):
     lines = ["| Row | Limit | Figure | Margin | Unit | Source | Status |", "|---" * 7 + "|"]
     for row in rows:
         worst_text, status = table[row.name]
         figure, margin_text, word = summarise(row, values.get(row.name, []), worst_text, status,
-                                              pending, corners)
+                                              pending, corners, listed)
         title = f"{row.name}: {row.about}" if row.about else row.name
         lines.append(f"| {title} | {row.limit} | {figure} | {margin_text} | {row.unit} | "
                      f"{source(row)} | {word} |")
@@ -628,7 +634,8 @@ def render(data):
         "",
         "The plot shows det_out and the differential peak of both tanks from en at ss_1v62_m40 and "
         "-50 dBm with 32 quench periods, on the extracted core. It was drawn by scripts/plot_rx.py "
-        "(make sim) from an rx bench run of its own, not from the sign-off run named below.",
+        "from an rx bench run with these settings, the script that make sim also uses; this generator "
+        "does not redraw it.",
         "",
         "## Trim",
         "",
@@ -681,11 +688,12 @@ def render(data):
         "",
     ]
     out += results_table([row for row in rows if not row.own], data["values"], data["table"],
-                         report["pending"], corners)
+                         report["pending"], corners, data["open_items"])
     own = [row for row in rows if row.own]
     if own:
         out += ["", "The project adds rows of its own, beyond the specification's.", ""]
-        out += results_table(own, data["values"], data["table"], report["pending"], corners)
+        out += results_table(own, data["values"], data["table"], report["pending"], corners,
+                             data["open_items"])
     out += ["", "The drawn core's own configuration holds pq_core alone to its row.", ""]
     out += results_table(data["core_rows"], data["core_values"], data["core_table"],
                          data["core_report"]["pending"], data["core_corners"])

@@ -129,6 +129,18 @@ def test_summary_of_a_missed_row_says_unmet():
     assert (figure, margin, word) == ("1.45", "-0.05 (ff)", "unmet")
 
 
+def test_summary_of_a_met_row_listed_as_an_open_item_says_unmet():
+    corners = {name: {} for name in CORNERS}
+    values = [("tt_1v80_25", 5.0), ("ff_1v98_105", 4.0)]
+    listed = {"test": "unmet at ff, where the model's best delay is code 0"}
+    figure, margin, word = datasheet.summarise(row(min=2, unit="codes"), values, 4.0,
+                                               "met on the schematic", {}, corners, listed)
+    assert (figure, margin) == ("tt 5, ff 4", "+2 (ff)")
+    assert word == "unmet (signoff/pending, test)"
+    assert datasheet.summarise(row(min=2, unit="codes"), values, 4.0, "met on the schematic",
+                               {}, corners, {"other": "unmet"})[2] == "met"
+
+
 def test_summary_of_an_unbuilt_row_says_not_built():
     corners = {name: {} for name in CORNERS}
     summary = datasheet.summarise(row(name="agree", max=15), [], None, "not measured",

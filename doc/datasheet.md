@@ -34,7 +34,7 @@ The wakeup_time row takes the time from en until det_out at -50 dBm stays within
 
 ![det_out and both tank envelopes from en](rx_ss_1v62_m40.png)
 
-The plot shows det_out and the differential peak of both tanks from en at ss_1v62_m40 and -50 dBm with 32 quench periods, on the extracted core. It was drawn by scripts/plot_rx.py (make sim) from an rx bench run of its own, not from the sign-off run named below.
+The plot shows det_out and the differential peak of both tanks from en at ss_1v62_m40 and -50 dBm with 32 quench periods, on the extracted core. It was drawn by scripts/plot_rx.py from an rx bench run with these settings, the script that make sim also uses; this generator does not redraw it.
 
 ## Trim
 
@@ -67,7 +67,7 @@ Every row below comes from the sign-off run named at the end, at the recorded co
 | wakeup_time: enable to filtered detector output settled within 5 % at -50 dBm | at most 2 | tt 1.55, ss 1.81, ff 1.34 | +0.187 (ss) | us | transistors, extracted core | met |
 | log_slope: detector log slope, -60 to -40 dBm step, extracted core | at least 0.5 | tt 0.429, ss 0.41, ff 0.384 | -0.116 (ff) | mV/dB | transistors, extracted core | unmet, pending |
 | stage_swing: each stage reaches 400 mV differential peak within one on-phase at -60 dBm | at least 400 | 849 | +449 (ss) | mV | transistors, extracted core | met |
-| delay_span: delay codes to spare on each side of the model's best stage-2 delay | at least 2 | tt 5 (worst of 20), ss 4 (worst of 20), ff 5 (worst of 20) | +2 (ss, sample 1) | codes | transistors, schematic (pq_delay and kit gates) | met |
+| delay_span: delay codes to spare on each side of the model's best stage-2 delay | at least 2 | tt 5 (worst of 20), ss 4 (worst of 20), ff 5 (worst of 20) | +2 (ss, sample 1) | codes | transistors, schematic (pq_delay and kit gates) | unmet (signoff/pending, delay_span) |
 | sensitivity: sensitivity for 10 dB SNR, model, .noise estimate | at most -68 | tt -74.7, ss -74.1, ff -71, .noise estimate | +3.03 (ff) | dBm | model | met |
 | sensitivity_stretch: stretch sensitivity for 10 dB SNR, model, .noise estimate | at most -80 | -74.7, .noise estimate | -5.35 (tt) | dBm | model | unmet (stretch, gates nothing) |
 | model_agreement: model against transistors, detector output at -50 dBm | at most 15 | 75.1 | -60.1 (tt) | % | model against transistors (extracted core) | unmet, pending |
@@ -114,7 +114,8 @@ These rows stand in signoff/pending, with the reason that it gives:
 
 signoff/pending also lists these open items of the design:
 
-- trim: make trim chooses the delay on the model, and the model bench of the sign-off run of 85963d0 puts the best code at 0 at ff, the short end of the line (-74.9 dBm against -71.0 dBm at the recorded code 5), so the trim stops there and writes nothing; the recorded codes are still those of an earlier transistor trim whose detect sweep ran at a 20 ps step that had not converged, and no trim has completed at the present steps; delay_span counts spare codes around the recorded delays, not around the model's best delay at ff (doc/failures.rst, Model trim at the fast corner)
+- trim: make trim chooses the delay on the model, and the model bench of the sign-off run of 85963d0 puts the best code at 0 at ff, the short end of the line (-74.9 dBm against -71.0 dBm at the recorded code 5), so the trim stops there and writes nothing; the recorded codes are still those of an earlier transistor trim whose detect sweep ran at a 20 ps step that had not converged, and no trim has completed at the present steps; delay_span is unmet at ff for the same reason (doc/failures.rst, Model trim at the fast corner)
+- delay_span: unmet at ff, where the model's best delay is code 0, the short end of the line, so no code is spare below it (model bench of the sign-off run of 85963d0, -74.9 dBm at code 0 against -71.0 dBm at the recorded code 5); the row's 5, 4 and 5 spare codes at tt, ss and ff are counted around the recorded delays (delay bench, 20 mismatch samples a corner), not around the model's best delay
 - ci_cost: the sign-off run of 85963d0 (make test on a clean clone, alone on this 8-core machine, rx analysis time 643 s at tt) took 33.8 minutes and its process tree used 207 CPU-minutes against the bar of 150, with the tank transients at their converged steps (4 ps in the detect benches, 8 ps elsewhere); the cheaper decks tried: breakpoint-free noise (kept), KLU for the radio benches (kept, 7 to 13 % quicker), a 0.1 ns delay-bench step (not kept, it moves the supply pull by 0.13 half steps), device bypass and looser tolerances (not kept); a coarser step, fewer corners, samples or rows would ease the check and are not taken
 - review_d1: the tail follows the mirror ratio within 9 % at the three corners but is 15 % low (1.54 mA against 1.80 mA) at ff with 1.62 V and 105 C (startup bench, crossings); four recorded attempts at stage 1 (doc/failures.rst, Stage 1 at 1.5 times critical everywhere)
 - review_d5: the largest voltage across a bank device is 2.014 V at 1.98 V, 34 mV over vdd, because a plate dips to -34 mV below vss against a terminal at vdd (bank bench, ff_1v98_105); three recorded attempts at the earlier 20 ps step (doc/failures.rst, Bank device stress at 1.98 V): wider switches, wider plate pull-downs and both, none kept
